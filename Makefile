@@ -1,0 +1,45 @@
+# tig: self-test time-interval generator for IHP SG13G2
+
+PDK_ROOT ?= /opt/pdk
+IVERILOG ?= iverilog
+SEQ := build/seq
+
+# sequencer start states and orders for the short benches (STEP_ORDER: 0 k-d-code, 1 d-k-code, 2 diagonal, 3 hold)
+func_PARAMS   := -P tig_seq_cosim.STEP_ORDER=2 -P tig_seq_cosim.K_START=8 -P tig_seq_cosim.D_START=3 -P tig_seq_cosim.CODE_START=15
+sweep_PARAMS  := -P tig_seq_cosim.STEP_ORDER=1 -P tig_seq_cosim.K_START=8 -P tig_seq_cosim.D_START=0 -P tig_seq_cosim.CODE_START=15
+power_PARAMS  :=
+COSIM := func sweep power
+
+.PHONY: all main cosim test measure-test seq-test synth-check signoff clean
+
+all: main
+
+main: cosim
+	signoff sim signoff/tig.toml func --corner typ
+	SIGNOFF_VDD=1.2 tclsh benches/post/intervals.tcl build/signoff/tig.sim.func/spec/func/typ
+
+cosim: $(COSIM:%=$(SEQ)/%.vvp)
+
+$(SEQ)/%.vvp: benches/lib/tig_seq_cosim.sv rtl/tig_seq.sv
+	@mkdir -p $(SEQ)
+	$(IVERILOG) -g2012 -s tig_seq_cosim $($*_PARAMS) -o $@ $^
+
+test: measure-test seq-test synth-check signoff
+
+measure-test:
+	tclsh tests/measure.test
+
+seq-test:
+	@mkdir -p $(SEQ)
+	$(IVERILOG) -g2012 -o $(SEQ)/tig_seq_test.vvp tests/seq/tig_seq_test.sv rtl/tig_seq.sv
+	vvp -n $(SEQ)/tig_seq_test.vvp
+
+synth-check:
+	yosys -q -p "read_verilog -sv rtl/tig_seq.sv; synth -top tig_seq; select -assert-none t:\$$dlatch* t:\$$_DLATCH*"
+
+signoff: cosim
+	signoff run signoff/tig.toml
+	cat signoff/pending
+
+clean:
+	rm -rf build

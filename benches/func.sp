@@ -1,0 +1,72 @@
+tig func: whole circuit with its sequencer, both ranges, duty 45 % then 55 %
+
+.include $ROOT/circuits/tig_core.spice
+.include $ROOT/benches/lib/tig_seq_drive.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.csparam vh={vdd/2}
+
+vdd vdd 0 {vdd}
+
+* reference currents, one per core, each with its source impedance
+ireff vdd ireff {iref}
+rireff vdd ireff 20meg
+cireff ireff 0 1p
+irefc vdd irefc {iref}
+rirefc vdd irefc 20meg
+cirefc irefc 0 1p
+
+* 200 MHz trigger with 50 ps edges, 45 % duty to 79.5 ns and 55 % after, through 200 ohm
+vp45 p45 0 pulse(0 {vdd} 5n 50p 50p 2.2n 5n)
+vp55 p55 0 pulse(0 {vdd} 5n 50p 50p 2.7n 5n)
+bsel trigsrc 0 v = time < 79.5n ? v(p45) : v(p55)
+rtrig trigsrc trig 200
+
+* range pins
+vfine fine 0 0
+vcoarse coarse 0 {vdd}
+
+* sequencer inputs through 1 kohm: reset twice, code 15, 0, 8 in each half
+vrst rstsrc 0 pwl(0 {vdd} 3n {vdd} 3.05n 0 79n 0 79.05n {vdd} 79.6n {vdd} 79.65n 0)
+rrst rstsrc rst 1k
+vrun run 0 {vdd}
+vramp ramp 0 0
+vcin0 cin0src 0 pwl(0 {vdd} 11n {vdd} 11.05n 0 79n 0 79.05n {vdd} 86n {vdd} 86.05n 0)
+vcin1 cin1src 0 pwl(0 {vdd} 11n {vdd} 11.05n 0 79n 0 79.05n {vdd} 86n {vdd} 86.05n 0)
+vcin2 cin2src 0 pwl(0 {vdd} 11n {vdd} 11.05n 0 79n 0 79.05n {vdd} 86n {vdd} 86.05n 0)
+vcin3 cin3src 0 pwl(0 {vdd} 11n {vdd} 11.05n 0 26n 0 26.05n {vdd} 86n {vdd} 86.05n 0 101n 0 101.05n {vdd})
+rcin0 cin0src cin0 1k
+rcin1 cin1src cin1 1k
+rcin2 cin2src cin2 1k
+rcin3 cin3src cin3 1k
+
+* sequencer, diagonal order from k = 8, d = 3, code 15, clocked by the fine core's window
+.model seq_rtl d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/seq/func.vvp"]
+xseq vdd 0 winf rst run ramp cin0 cin1 cin2 cin3 fire inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 tapa0 tapa1 tapa2 tapa3 tapa4 tapa5 tapa6 tapa7 tapb0 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 code0 code1 code2 code3 tig_seq_drive supply={vdd}
+
+* the same selects drive a fine and a coarse core
+xcoref vdd 0 ireff trig fire fine inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 tapa0 tapa1 tapa2 tapa3 tapa4 tapa5 tapa6 tapa7 tapb0 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 code0 code1 code2 code3 startf stopf winf tig_core
+xcorec vdd 0 irefc trig fire coarse inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 tapa0 tapa1 tapa2 tapa3 tapa4 tapa5 tapa6 tapa7 tapb0 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 code0 code1 code2 code3 startc stopc winc tig_core
+
+* modelled tdc inputs: a dfrbp clock pin and 20 fF of wire on each output
+xtdcsf qsf qnsf startf tdcd tdcr vdd 0 sg13g2_dfrbp_1
+xtdcpf qpf qnpf stopf tdcd tdcr vdd 0 sg13g2_dfrbp_1
+xtdcsc qsc qnsc startc tdcd tdcr vdd 0 sg13g2_dfrbp_1
+xtdcpc qpc qnpc stopc tdcd tdcr vdd 0 sg13g2_dfrbp_1
+cwsf startf 0 20f
+cwpf stopf 0 20f
+cwsc startc 0 20f
+cwpc stopc 0 20f
+vtdcd tdcd 0 0
+vtdcr tdcr 0 {vdd}
+
+.tran 10p 155n
+
+.control
+set num_threads=1
+save trig startf stopf startc stopc
+run
+set wr_singlescale
+set wr_vecnames
+wrdata edges.dat trig startf stopf startc stopc
+.endc
+.end

@@ -1,0 +1,80 @@
+# TIG: self-test time-interval generator for IHP SG13G2
+
+The TIG produces START and STOP edge pairs whose spacing covers the range of an on-die time-to-digital converter densely and uniformly enough for the histogram INL test. It is a closed loop of eight current-starved Vernier tiles. Each fired rising edge of the trigger enters the loop at one tile and leaves it as START on the fast line and STOP on the slow line at a later tile, so the interval is k Vernier units plus a dither offset. A sequencer rotates the injection and tap tiles in steps of two (deterministic dynamic element matching over four positions) and ramps a 4-bit resistor-string dither, so every interval length is made by four groups of stages and every unit is covered in sixteen steps. The unit (LSI) is 10 ps in the fine range and 40 ps in the coarse range, selected by a pin. The technique follows W. Liu, H. Xing, L. Jin, R. Geiger and D. Chen, "A Test Strategy for Time-to-Digital Converters Using Dynamic Element Matching and Dithering".
+
+```
+ iref ──► tig_bias ──vbnf/vbpf, vbns/vbps──────────────────────────────┐
+ coarse ─►   │      └─vdacf, vdacs─► tig_dac ─vdstop, vdstart──────────┐│
+             │                                                          ││
+ trig ──► tig_trigbuf ─tb, flb─► tig_array (8 tiles, closed loop) ◄────┼┘
+ fire ──►    │                    │ busa (A set)        │ busb (B set) │
+             │                    ▼                     ▼              │
+             │        tig_vcd (vdstart, fast offset)  tig_vcd (vdstop, slow offset) ◄┘
+             │                    ▼                     ▼
+             ├─en──────────► tig_outbuf ──► start   tig_outbuf ──► stop ──► TDC inputs
+             └─win ──► tig_seq (falling edge): inj[7:0], tap_a[7:0], tap_b[7:0], code[3:0], fire
+```
+
+The measurement window (`win`) opens with the trigger's rise and closes about 1.2 ns after its fall, through a delay line starved from the fast-line bias. While it is closed, every tile is flushed to its idle level at once, the output buffers are disabled, and the sequencer moves the selects. The coarse k = 8 STOP edge therefore leaves the loop within the window at 200 MHz and 45 % to 55 % duty.
+
+## Results
+
+Figures are from the schematic with estimated wire loads (the array is not drawn yet), at the typical corner (tt, 1.2 V, 27 C, iref 10 uA), from `signoff sim signoff/tig.toml BENCH --corner typ` unless the row says otherwise. No figure comes from an extracted layout or from the model, since neither exists yet.
+
+RESULTS_TABLE
+
+The rows not met, and every part not built yet, stand in `signoff/pending`, which CI prints.
+
+## Blocks
+
+| Cell | Function |
+|---|---|
+| tig_tile | One Vernier stage: fast and slow line, each a starved inverter, a loop or inject transmission gate, a flush device and a second starved inverter, with a tap buffer and an A or B gate onto the bus. A dummy gate on the first node equals the tap buffer input on the second. |
+| tig_array | Eight tiles in a closed loop, with estimated loads on the loop links, buses and bias lines. |
+| tig_bias | Range-select mirror from iref. The fast line is the same in both ranges; the range pin switches two of six slow-line fingers. It also sets the two DAC end voltages through replicas of the tig_vcd footer. |
+| tig_dac | rppd string of sixteen 30 kohm segments with half segments at both ends, and two 16-way gate trees: the STOP tap on the code, the START tap on 15 minus the code. |
+| tig_vcd | Dither stage: a copy of a line stage with its loads, its first footer on the DAC voltage and its second header on the slow (STOP) or fast (START) bias, which adds half a unit to STOP. |
+| tig_outbuf | NAND of the delayed bus and the enable, and a taper to one sg13g2_dfrbp_1 clock pin and 20 fF. |
+| tig_trigbuf | Trigger input, window delay line, flush, gated trigger bus and enables. |
+| tig_core | Analog top of the cells above. |
+| tig_seq | Synthesisable sequencer (rtl/tig_seq.sv), clocked on the falling edge of `win`. |
+
+## Ports of tig_core
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| iref | in | 10 uA into an NMOS diode |
+| trig | in | trigger, up to 200 MHz, 45 to 55 % duty |
+| fire | in | from tig_seq; low blanks the trigger |
+| coarse | in | range select, 0 fine, 1 coarse |
+| inj[7:0], tap_a[7:0], tap_b[7:0] | in | one-hot I, A and B sets |
+| code[3:0] | in | dither code |
+| start, stop | out | rising edges, each driving one TDC input |
+| win | out | measurement window, the sequencer clock |
+
+## Sequencer
+
+For tap position d (0 to 3) and length k (1 to 8), the trigger is injected at tile 2d and both lines are tapped at tile (2d + k - 1) mod 8. In normal operation k steps innermost, then d, then the code, and a record is one monotone ramp of 512 fired triggers (codes 0 to 15, the next record 15 to 0). Reset puts k = 1, d = 0, code 0 and fire low. Each code change blanks the next two triggers so that the DAC settles, and blank triggers advance nothing. The parameters K_START, D_START, CODE_START and STEP_ORDER set the start state and step order for short benches; their defaults are normal operation. Range handling, records and clock gating are not built yet.
+
+## Use
+
+Two commands do everything on a fresh machine with the tools below:
+
+```
+make          # the whole circuit at typical with its sequencer, then its intervals
+make test     # what CI runs: measurement tests, sequencer tests, synthesis check, signoff run
+```
+
+`make test` ends with `signoff run signoff/tig.toml` and prints `signoff/pending`. The project needs these tools on the machine: `signoff` (the sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off), ngspice 45 with XSPICE d_cosim and the Icarus shim, Icarus Verilog, Yosys, Tcl 8.6 with tcltest, and the IHP SG13G2 kit under PDK_ROOT.
+
+## Bench CPU time
+
+CPU_TABLE
+
+## Documents
+
+- doc/floor.md: the stage floor and how the line currents were set.
+- doc/design_review.rst: the review findings and the test that covers each.
+- doc/failures.md: design failures met so far, with cause and fix.
+- benches/measure/README.md: the measurement code and its figures.

@@ -1,0 +1,73 @@
+# TIG measurement library
+
+The testbenches write waveforms and sequencer traces, and the scripts in benches/post reduce them to figures with the procedures of the `tig` namespace in tig_measure.tcl. The library is sourced, or loaded with `package require tig` once this folder is on `auto_path`. Every procedure raises an error instead of returning a figure it cannot support.
+
+## Inputs
+
+Waveforms come from ngspice `wrdata` with `wr_singlescale` and `wr_vecnames` set. The first column must be `time`. A vector asked for as `start` matches a column named `start` or `v(start)`, in either case. Every field of every row must be a finite number, every row must hold as many fields as the header, and time must never decrease.
+
+The sequencer trace has the header `time_s fire k d code inj tap_a tap_b` and one line per rising trigger edge. The vectors `inj`, `tap_a` and `tap_b` are two hex digits with exactly one bit set, or none on a blank trigger (fire 0).
+
+The dither deck has no sequencer and writes no trace. Its waveforms carry the select pins instead.
+
+| Vector | Meaning |
+| --- | --- |
+| fire | high on a fired trigger, low on a blank one |
+| code0 to code3 | dither code, code0 is the LSB |
+| ta0, ta3, ta7 | tap at tile 0, 3 or 7, giving k = 1, 4 or 8 |
+
+## Conventions
+
+All crossings are taken at vdd/2, interpolated linearly between samples. A sample lying exactly on the threshold counts as low.
+
+In the func and sweep runs each trace line is matched to the nearest rising crossing of `trig`. The two must lie within 1 ns, and the match must be one to one. The trace is logged on the sequencer clock edge and `trig` follows a driver delay later, while neighbouring triggers at 200 MHz are 5 ns apart. In the dither runs each select pin is read at the rising crossing of `trig`, interpolated linearly, and is high above vdd/2. Exactly one tap pin must be high. Injection is at tile 0, so d is 0.
+
+A trigger window runs from its own trig crossing up to the next one, and the last window runs to the end of the record. START and STOP edges before the first trigger fall in no window.
+
+| Term | Meaning |
+| --- | --- |
+| interval | STOP rising crossing minus START rising crossing, when the window holds exactly one of each |
+| bad pair | fired trigger whose window does not hold exactly one START and one later STOP, or blank trigger whose window holds any START or STOP edge |
+| high time | time from a trigger's rising crossing to its next falling crossing |
+| common code | code held by most fired triggers, where each k must appear once (func) or each pair of k and d once (sweep) |
+| unit | (T8 - T1) / 7 at one code, which in a dither run is the only code holding fired triggers at both k = 1 and k = 8 |
+| INL | end-point INL over k = 1 to 8, as in Liu et al., "A Test Strategy for Time-to-Digital Converters Using Dynamic Element Matching and Dithering", section II |
+| generated-interval INL | INL of the 128 sorted cell means (each the mean over d = 0 to 3), in units of (last - first) / (127/16) |
+| code run | consecutive triggers, blank ones included, that hold the same code |
+| ramp | sixteen consecutive code runs at codes 0 to 15, starting at the first run at code 0 |
+| ramp point I(c) | interval of the first fired trigger at k = 4 in the ramp's run at code c |
+| step error | first fired trigger at k = 4 of a run minus the last one at k = 4 of the same run, in units |
+| final value | time-weighted mean over the last 10% of the record |
+| settling time | time from the range pin crossing until the current stays within 1% of its final value |
+
+The dither figures are taken in units (LSI) as follows.
+
+| Figure | Definition |
+| --- | --- |
+| span | 16/15 (I(15) - I(0)) / unit |
+| smallest step | smallest I(c+1) - I(c) over the ramp, over the unit |
+| curve | largest distance of a ramp point from the line through I(0) and I(15), over the unit |
+| 1-code step error | step error of the ramp's run at code 15 |
+| 8-code step error | step error of the first run after the ramp that is entered by a step of eight codes |
+
+A dither run fails when a ramp code or its fired trigger at k = 4 is missing, when either step run holds fewer than two fired triggers at k = 4, or when no 8-code step follows the ramp.
+
+Mismatch runs take, for each node, its first crossing in either direction after the trigger. The trigger is the first rising edge of `trig` when the file holds that vector, and otherwise the start of the record. The fast and slow line outputs must switch in tile order.
+
+## Scripts
+
+Each script is called as `tclsh benches/post/BENCH.tcl [DIR]`, with DIR defaulting to `$SIGNOFF_DIR` and vdd taken from `$SIGNOFF_VDD`. It prints one `name = value` line per figure in the order below, or prints nothing, writes the reason to stderr and exits with status 1.
+
+| Script | Files read | Figures |
+| --- | --- | --- |
+| func.tcl | edges.dat (trig, startf, stopf, startc, stopc), seq.trace | unit_fine_ps at 45 % and at 55 %, unit_coarse_ps at 45 % and at 55 %, inl_fine_lsi, inl_coarse_lsi, bad_pairs, shortest_fine_ps, shortest_coarse_ps |
+| sweep.tcl | edges.dat (trig, startf, stopf, startc, stopc), seq.trace | inl_fine_lsi, unit_fine_ps, shortest_fine_ps, inl_coarse_lsi, unit_coarse_ps, shortest_coarse_ps, bad_pairs |
+| mismatch.tcl | nodes_T.dat for T = fine, coarse | diff_fine_ps, diff_coarse_ps, tap_sigma_fine_ps, tap_sigma_coarse_ps, parity_fine_ps, parity_coarse_ps |
+| dither.tcl | edges_T.dat for T = fine, coarse | span, min_step, curve, step1_error and step8_error (in LSI), each for fine and then coarse, bad_pairs, unit_fine_ps, unit_coarse_ps |
+| range.tcl | bias_to_coarse.dat, bias_to_fine.dat | settle_to_coarse_ns, settle_to_fine_ns |
+
+In func and sweep the suffix f marks the fine core and c the coarse core, both driven by the same selects and described by one trace. The func run holds a 45 % duty half and a 55 % duty half, and each trigger is assigned by its own high time, below 2.5 ns being 45 %. Each half is reduced on its own, and the worst is printed: the largest INL and the shortest interval. The bad_pairs figure is the sum over every run the script reads.
+
+## Tests
+
+`tclsh tests/measure.test` runs the unit tests and the script tests in a few seconds, and exits with status 1 when any test fails.
