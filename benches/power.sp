@@ -52,14 +52,17 @@ vtdcr tdcr 0 {vdd}
 * power needs no sub-ps edges, so a coarser step
 .tran 50p 255n
 
-* ten whole trigger periods after 200 ns
-.meas tran ifine avg i(vddf) from=200n to=250n
-.meas tran icoarse avg i(vddc) from=200n to=250n
-.meas tran fine_mw param='-ifine*vdd*1e3'
-.meas tran coarse_mw param='-icoarse*vdd*1e3'
+.csparam supply={vdd}
 
 .control
 set num_threads=1
 run
+* ten whole trigger periods after 200 ns
+meas tran ifine avg i(vddf) from=200n to=250n
+meas tran icoarse avg i(vddc) from=200n to=250n
+let fine = -ifine * supply * 1e3
+let coarse = -icoarse * supply * 1e3
+echo "fine_mw = $&fine"
+echo "coarse_mw = $&coarse"
 .endc
 .end
