@@ -15,10 +15,10 @@ irefc vdd irefc {iref}
 rirefc vdd irefc 20meg
 cirefc irefc 0 1p
 
-* 200 MHz trigger with 50 ps edges, 45 % duty to 79.5 ns and 55 % after, through 200 ohm
+* 200 MHz trigger with 50 ps edges, 45 % duty to 84.8 ns and 55 % after, through 200 ohm
 vp45 p45 0 pulse(0 {vdd} 5n 50p 50p 2.2n 5n)
 vp55 p55 0 pulse(0 {vdd} 5n 50p 50p 2.7n 5n)
-bsel trigsrc 0 v = time < 79.5n ? v(p45) : v(p55)
+bsel trigsrc 0 v = time < 84.8n ? v(p45) : v(p55)
 rtrig trigsrc trig 200
 
 * range pins
@@ -26,14 +26,17 @@ vfine fine 0 0
 vcoarse coarse 0 {vdd}
 
 * sequencer inputs through 1 kohm: reset twice, code 15, 0, 8 in each half
-vrst rstsrc 0 pwl(0 {vdd} 3n {vdd} 3.05n 0 79n 0 79.05n {vdd} 79.6n {vdd} 79.65n 0)
+* trigger n rises at 5 + 5n ns and the code is taken when its window closes;
+* reset blanks two triggers, so each half fires k = 8 at code 15, k = 1 at code 0
+* and then k = 1 to 8 at code 8, with two blanks after each code change
+vrst rstsrc 0 pwl(0 {vdd} 3n {vdd} 3.05n 0 84.3n 0 84.35n {vdd} 84.7n {vdd} 84.75n 0)
 rrst rstsrc rst 1k
 vrun run 0 {vdd}
 vramp ramp 0 0
-vcin0 cin0src 0 pwl(0 {vdd} 11n {vdd} 11.05n 0 79n 0 79.05n {vdd} 86n {vdd} 86.05n 0)
-vcin1 cin1src 0 pwl(0 {vdd} 11n {vdd} 11.05n 0 79n 0 79.05n {vdd} 86n {vdd} 86.05n 0)
-vcin2 cin2src 0 pwl(0 {vdd} 11n {vdd} 11.05n 0 79n 0 79.05n {vdd} 86n {vdd} 86.05n 0)
-vcin3 cin3src 0 pwl(0 {vdd} 11n {vdd} 11.05n 0 26n 0 26.05n {vdd} 86n {vdd} 86.05n 0 101n 0 101.05n {vdd})
+vcin0 cin0src 0 pwl(0 {vdd} 16n {vdd} 16.05n 0 84.3n 0 84.35n {vdd} 96n {vdd} 96.05n 0)
+vcin1 cin1src 0 pwl(0 {vdd} 16n {vdd} 16.05n 0 84.3n 0 84.35n {vdd} 96n {vdd} 96.05n 0)
+vcin2 cin2src 0 pwl(0 {vdd} 16n {vdd} 16.05n 0 84.3n 0 84.35n {vdd} 96n {vdd} 96.05n 0)
+vcin3 cin3src 0 pwl(0 {vdd} 16n {vdd} 16.05n 0 31n 0 31.05n {vdd} 96n {vdd} 96.05n 0 111n 0 111.05n {vdd})
 rcin0 cin0src cin0 1k
 rcin1 cin1src cin1 1k
 rcin2 cin2src cin2 1k
@@ -59,7 +62,7 @@ cwpc stopc 0 20f
 vtdcd tdcd 0 0
 vtdcr tdcr 0 {vdd}
 
-.tran 10p 155n
+.tran 10p 165n
 
 .control
 set num_threads=1

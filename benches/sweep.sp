@@ -24,15 +24,16 @@ vfine fine 0 0
 vcoarse coarse 0 {vdd}
 
 * sequencer inputs through 1 kohm: one reset, code 15, then 0, then 8
-* trigger n rises at 5 + 5n ns; the code is taken at the window's close
+* trigger n rises at 5 + 5n ns and the code is taken when its window closes;
+* reset blanks two triggers and each code change two more
 vrst rstsrc 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
 rrst rstsrc rst 1k
 vrun run 0 {vdd}
 vramp ramp 0 0
-vcin0 cin0src 0 pwl(0 {vdd} 26n {vdd} 26.05n 0)
-vcin1 cin1src 0 pwl(0 {vdd} 26n {vdd} 26.05n 0)
-vcin2 cin2src 0 pwl(0 {vdd} 26n {vdd} 26.05n 0)
-vcin3 cin3src 0 pwl(0 {vdd} 26n {vdd} 26.05n 0 56n 0 56.05n {vdd})
+vcin0 cin0src 0 pwl(0 {vdd} 31n {vdd} 31.05n 0)
+vcin1 cin1src 0 pwl(0 {vdd} 31n {vdd} 31.05n 0)
+vcin2 cin2src 0 pwl(0 {vdd} 31n {vdd} 31.05n 0)
+vcin3 cin3src 0 pwl(0 {vdd} 31n {vdd} 31.05n 0 61n 0 61.05n {vdd})
 rcin0 cin0src cin0 1k
 rcin1 cin1src cin1 1k
 rcin2 cin2src cin2 1k
@@ -58,7 +59,7 @@ cwpc stopc 0 20f
 vtdcd tdcd 0 0
 vtdcr tdcr 0 {vdd}
 
-.tran 10p 235n
+.tran 10p 240n
 
 .control
 set num_threads=1

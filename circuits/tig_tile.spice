@@ -20,7 +20,9 @@ xmlcin loop loopb vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmlcip loop loopb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 
 * fast line x1
-* header and footer near 6 um2 each keep a line stage near 1 % in current mismatch
+* header 18u/0.5u and footer 9u/1u carry 180 uA, nine times the bias diodes, with
+* 9 um2 each so that the starving devices add only about 0.3 ps to a stage's sigma
+* switches 1u and 2u at minimum length keep the stage floor near 170 ps
 xmf1h fh1 vbpf vdd vdd sg13_lv_pmos w=18u l=0.5u
 xmf1p fn1 fi fh1 vdd sg13_lv_pmos w=2u l=0.13u
 xmf1n fn1 fi ff1 vss sg13_lv_nmos w=1u l=0.13u
@@ -48,6 +50,8 @@ xmf2n fo fn2 ff2 vss sg13_lv_nmos w=1u l=0.13u
 xmf2f ff2 vbnf vss vss sg13_lv_nmos w=9u l=1u
 
 * fast tap buffer and a gate onto the start bus
+* first stage 1u/2u, not minimum: it turns the slow line edge into time, so its
+* threshold mismatch is the tap path offset
 xmft1n ft1 fo vss vss sg13_lv_nmos w=1u l=0.13u
 xmft1p ft1 fo vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmft2n fa ft1 vss vss sg13_lv_nmos w=2u l=0.13u

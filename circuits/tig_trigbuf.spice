@@ -24,7 +24,7 @@ xmd4h dh4 vbpf vdd vdd sg13_lv_pmos w=3u l=0.5u
 xmd4p d4 d3 dh4 vdd sg13_lv_pmos w=1.2u l=0.13u
 xmd4n d4 d3 df4 vss sg13_lv_nmos w=0.5u l=0.13u
 xmd4f df4 vbnf vss vss sg13_lv_nmos w=1.5u l=1u
-* gate loads that set the window delay near 1 ns
+* gate loads that set the window delay near 1.2 ns at typical
 xmcd1 vss d1 vss vss sg13_lv_nmos w=1u l=0.5u
 xmcd2 vss d2 vss vss sg13_lv_nmos w=1u l=0.5u
 xmcd3 vss d3 vss vss sg13_lv_nmos w=1u l=0.5u

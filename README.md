@@ -21,7 +21,31 @@ The measurement window (`win`) opens with the trigger's rise and closes about 1.
 
 Figures are from the schematic with estimated wire loads (the array is not drawn yet), at the typical corner (tt, 1.2 V, 27 C, iref 10 uA), from `signoff sim signoff/tig.toml BENCH --corner typ` unless the row says otherwise. No figure comes from an extracted layout or from the model, since neither exists yet.
 
-RESULTS_TABLE
+| Row | Limit | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| unit_fine | 7 to 13 ps | FUNC_UF | 13.93 | 11.07 | missed at slow |
+| unit_coarse | 28 to 52 ps | FUNC_UC | 49.98 | 42.65 | met |
+| func_pairs | 0 | FUNC_BP | 4 | 0 | missed at slow |
+| func_inl_fine | 0.25 LSI | FUNC_IF | not measured | 0.050 | missed at slow |
+| func_inl_coarse | 0.25 LSI | FUNC_IC | not measured | 0.032 | missed at slow |
+| sweep_inl_fine (2 samples) | 0.25 LSI | SWEEP_IF | | | SWEEP_IF_STATUS |
+| sweep_inl_coarse (2 samples) | 0.25 LSI | SWEEP_IC | | | SWEEP_IC_STATUS |
+| sweep_pairs (2 samples) | 0 | SWEEP_BP | | | SWEEP_BP_STATUS |
+| stage_mismatch_fine (30 samples) | 0.15 | 0.534 | | | missed, out of reach after three attempts |
+| stage_mismatch_coarse (30 samples) | 0.15 | 0.163 | | | missed |
+| dither_span_fine | 0.8 to 1.2 LSI | 1.02 | not measured | 1.30 | missed at slow and fast |
+| dither_span_coarse | 0.8 to 1.2 LSI | 1.03 | not measured | 1.30 | missed at slow and fast |
+| dither_monotonic_fine | at least 0 LSI | 0.038 | not measured | 0.058 | missed at slow |
+| dither_monotonic_coarse | at least 0 LSI | 0.039 | not measured | 0.065 | missed at slow |
+| range_settle_to_coarse | 200 ns | 138 | 128 | 157 | met |
+| range_settle_to_fine | 200 ns | 115 | 106 | 132 | met |
+| power_fine | 0.6 mW | 0.697 | | | missed, sequencer not included |
+| power_coarse | 0.6 mW | 0.676 | | | missed, sequencer not included |
+| jitter_fine (stretch) | 1 ps | 15.3 | 18.4 | 15.3 | missed, upper-bound estimate from .noise |
+| model_inl_*, model_unit_* | | | | | model not built |
+| logic_* | | | | | sequencer bench and flow not built |
+
+Every figure above is from the schematic with estimated wire loads; none is from an extracted layout or from the model. The slow, fast, mismatch, dither, range, power and jitter figures come from one `signoff run signoff/tig.toml` on these netlists, before the stimulus timing of func and sweep was corrected so that the reset's two blank triggers are counted. The typical func and sweep figures come from `signoff sim signoff/tig.toml func --corner typ` and `signoff sim signoff/tig.toml sweep --corner typ` after that correction. The jitter figure is the trip-point output noise of a line inverter divided by its edge slope, summed over the 30 transitions of a k = 8 interval; the inverter holds its full gain at the trip point, so the figure is an upper bound.
 
 The rows not met, and every part not built yet, stand in `signoff/pending`, which CI prints.
 
@@ -70,7 +94,21 @@ make test     # what CI runs: measurement tests, sequencer tests, synthesis chec
 
 ## Bench CPU time
 
-CPU_TABLE
+CPU time of one run of each bench on this machine, from the full sign-off run (one ngspice thread a run):
+
+| Bench | Runs in CI | CPU time of one run |
+|---|---|---|
+| func (fine and coarse core in one run, 165 ns) | typ, slow, fast | about 16 min |
+| sweep (fine and coarse core, 240 ns) | typ, 2 samples | about 25 min |
+| dither (two transients of 110 ns) | typ, slow, fast | about 10 min |
+| mismatch (two transients of 4.5 ns) | typ, 30 samples | about 20 s |
+| range (two transients of 260 ns) | typ, slow, fast | about 1 min |
+| power (255 ns at a 50 ps step) | typ | about 7 min |
+| jitter (.dc, .noise, short transient) | typ, slow, fast | about 20 s |
+| floor | outside CI | about 1 min |
+| planted DAC fault (dither again) | typ, slow, fast | about 10 min |
+
+The whole `signoff run` took 38 minutes of wall time on 8 cores, above the 30-minute aim; this is listed in signoff/pending.
 
 ## Documents
 
