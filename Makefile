@@ -38,8 +38,8 @@ synth-check:
 	yosys -q -p "read_verilog -sv rtl/tig_seq.sv; synth -top tig_seq; select -assert-none t:\$$dlatch* t:\$$_DLATCH*"
 
 signoff: cosim
-	signoff run signoff/tig.toml
-	cat signoff/pending
+	@status=0; signoff run signoff/tig.toml || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -23,11 +23,11 @@ Figures are from the schematic with estimated wire loads (the array is not drawn
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| unit_fine | 7 to 13 ps | FUNC_UF | 13.93 | 11.07 | missed at slow |
-| unit_coarse | 28 to 52 ps | FUNC_UC | 49.98 | 42.65 | met |
-| func_pairs | 0 | FUNC_BP | 4 | 0 | missed at slow |
-| func_inl_fine | 0.25 LSI | FUNC_IF | not measured | 0.050 | missed at slow |
-| func_inl_coarse | 0.25 LSI | FUNC_IC | not measured | 0.032 | missed at slow |
+| unit_fine | 7 to 13 ps | 11.43 | 13.93 | 11.07 | missed at slow |
+| unit_coarse | 28 to 52 ps | 41.84 | 49.98 | 42.65 | met |
+| func_pairs | 0 | 0 | 4 | 0 | missed at slow |
+| func_inl_fine | 0.25 LSI | 0.054 | not measured | 0.050 | missed at slow |
+| func_inl_coarse | 0.25 LSI | 0.051 | not measured | 0.032 | missed at slow |
 | sweep_inl_fine (2 samples) | 0.25 LSI | SWEEP_IF | | | SWEEP_IF_STATUS |
 | sweep_inl_coarse (2 samples) | 0.25 LSI | SWEEP_IC | | | SWEEP_IC_STATUS |
 | sweep_pairs (2 samples) | 0 | SWEEP_BP | | | SWEEP_BP_STATUS |
