@@ -59,7 +59,8 @@ cwpc stopc 0 20f
 vtdcd tdcd 0 0
 vtdcr tdcr 0 {vdd}
 
-.tran 10p 240n
+* the run ends before trigger 46, which would repeat k = 2, d = 0 at code 8
+.tran 10p 234n
 
 .control
 set num_threads=1

@@ -28,9 +28,9 @@ Figures are from the schematic with estimated wire loads (the array is not drawn
 | func_pairs | 0 | 0 | 4 | 0 | missed at slow |
 | func_inl_fine | 0.25 LSI | 0.054 | not measured | 0.050 | missed at slow |
 | func_inl_coarse | 0.25 LSI | 0.051 | not measured | 0.032 | missed at slow |
-| sweep_inl_fine (2 samples) | 0.25 LSI | SWEEP_IF | | | SWEEP_IF_STATUS |
-| sweep_inl_coarse (2 samples) | 0.25 LSI | SWEEP_IC | | | SWEEP_IC_STATUS |
-| sweep_pairs (2 samples) | 0 | SWEEP_BP | | | SWEEP_BP_STATUS |
+| sweep_inl_fine (2 samples) | 0.25 LSI | 0.046, 0.245 | | | met |
+| sweep_inl_coarse (2 samples) | 0.25 LSI | 0.064, 0.078 | | | met |
+| sweep_pairs (2 samples) | 0 | 0, 2 | | | missed in sample 2 |
 | stage_mismatch_fine (30 samples) | 0.15 | 0.534 | | | missed, out of reach after three attempts |
 | stage_mismatch_coarse (30 samples) | 0.15 | 0.163 | | | missed |
 | dither_span_fine | 0.8 to 1.2 LSI | 1.02 | not measured | 1.30 | missed at slow and fast |
@@ -45,7 +45,7 @@ Figures are from the schematic with estimated wire loads (the array is not drawn
 | model_inl_*, model_unit_* | | | | | model not built |
 | logic_* | | | | | sequencer bench and flow not built |
 
-Every figure above is from the schematic with estimated wire loads; none is from an extracted layout or from the model. The slow, fast, mismatch, dither, range, power and jitter figures come from one `signoff run signoff/tig.toml` on these netlists, before the stimulus timing of func and sweep was corrected so that the reset's two blank triggers are counted. The typical func and sweep figures come from `signoff sim signoff/tig.toml func --corner typ` and `signoff sim signoff/tig.toml sweep --corner typ` after that correction. The jitter figure is the trip-point output noise of a line inverter divided by its edge slope, summed over the 30 transitions of a k = 8 interval; the inverter holds its full gain at the trip point, so the figure is an upper bound.
+Every figure above is from the schematic with estimated wire loads; none is from an extracted layout or from the model. The slow, fast, mismatch, dither, range, power and jitter figures come from one `signoff run signoff/tig.toml` on these netlists, before the stimulus timing of func and sweep was corrected so that the reset's two blank triggers are counted. The typical func and sweep figures come from `signoff sim signoff/tig.toml func --corner typ` and `signoff sim signoff/tig.toml sweep --corner typ` after that correction; the sweep run went on to 240 ns, and its figures were taken from the triggers before 234 ns, where the committed deck now ends. The jitter figure is the trip-point output noise of a line inverter divided by its edge slope, summed over the 30 transitions of a k = 8 interval; the inverter holds its full gain at the trip point, so the figure is an upper bound.
 
 The rows not met, and every part not built yet, stand in `signoff/pending`, which CI prints.
 
@@ -99,7 +99,7 @@ CPU time of one run of each bench on this machine, from the full sign-off run (o
 | Bench | Runs in CI | CPU time of one run |
 |---|---|---|
 | func (fine and coarse core in one run, 165 ns) | typ, slow, fast | about 16 min |
-| sweep (fine and coarse core, 240 ns) | typ, 2 samples | about 25 min |
+| sweep (fine and coarse core, 234 ns) | typ, 2 samples | about 30 min |
 | dither (two transients of 110 ns) | typ, slow, fast | about 10 min |
 | mismatch (two transients of 4.5 ns) | typ, 30 samples | about 20 s |
 | range (two transients of 260 ns) | typ, slow, fast | about 1 min |
@@ -108,7 +108,7 @@ CPU time of one run of each bench on this machine, from the full sign-off run (o
 | floor | outside CI | about 1 min |
 | planted DAC fault (dither again) | typ, slow, fast | about 10 min |
 
-The whole `signoff run` took 38 minutes of wall time on 8 cores, above the 30-minute aim; this is listed in signoff/pending.
+The whole `signoff run` took about 45 minutes of wall time on 8 cores, above the 30-minute aim; this is listed in signoff/pending.
 
 ## Documents
 
