@@ -2,14 +2,14 @@
 
 .subckt tig_core vdd vss iref trig fire coarse inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 tapa0 tapa1 tapa2 tapa3 tapa4 tapa5 tapa6 tapa7 tapb0 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 code0 code1 code2 code3 start stop win
 
-xtrig vdd vss trig fire vbnf vbpf tb flb en win tig_trigbuf
+xtrig vdd vss trig fire vbnf vbpf tb fl flb en win tig_trigbuf
 xbias vdd vss iref coarse vbnf vbpf vbns vbps vdacf vdacs tig_bias
-xarray vdd vss tb flb vbnf vbpf vbns vbps busa busb inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 tapa0 tapa1 tapa2 tapa3 tapa4 tapa5 tapa6 tapa7 tapb0 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tig_array
+xarray vdd vss tb fl flb vbnf vbpf vbns vbps busa busb inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 tapa0 tapa1 tapa2 tapa3 tapa4 tapa5 tapa6 tapa7 tapb0 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tig_array
 xdac vdd vss vdacf vdacs code0 code1 code2 code3 vdstop vdstart tig_dac
 
-* dither stages, stop later with the code, start earlier, and the half-unit offset in stop
-xvcdstart vdd vss busa dla vdstart vbpf vbpf vbnf tig_vcd
-xvcdstop vdd vss busb dlb vdstop vbpf vbps vbnf tig_vcd
+* dither stages, complementary, with the fixed offset in the stop copy
+xvcdstart vdd vss busa dla vdstart tig_vcd
+xvcdstop vdd vss busb dlb vdstop tig_vcd_stop
 
 xoutstart vdd vss dla en start tig_outbuf
 xoutstop vdd vss dlb en stop tig_outbuf
