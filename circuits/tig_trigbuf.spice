@@ -1,6 +1,6 @@
 * tig_trigbuf: gated trigger onto the loop bus, measurement window, flush and enables
 
-.subckt tig_trigbuf vdd vss trig fire vbnf vbpf tb flb en win
+.subckt tig_trigbuf vdd vss trig fire vbnf vbpf tb fl flb en win
 
 * window: opens at the trigger's rise and closes a fixed delay after its fall, so that
 * a coarse k = 8 stop edge still leaves the loop after a 45 % high time at 200 MHz
@@ -43,6 +43,8 @@ xmw4p win wbar vdd vdd sg13_lv_pmos w=1u l=0.13u
 * flush, low while the window is closed, in every tile at once
 xmf1n flb wbar vss vss sg13_lv_nmos w=2u l=0.13u
 xmf1p flb wbar vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmf2n fl w vss vss sg13_lv_nmos w=2u l=0.13u
+xmf2p fl w vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * window and fire, inverted onto the bus
 xmg1n g fire gm vss sg13_lv_nmos w=3u l=0.13u
