@@ -37,8 +37,10 @@ seq-test:
 synth-check:
 	yosys -q -p "read_verilog -sv rtl/tig_seq.sv; synth -top tig_seq; select -assert-none t:\$$dlatch* t:\$$_DLATCH*"
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: cosim
-	@status=0; signoff run signoff/tig.toml || status=$$?; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

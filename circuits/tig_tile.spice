@@ -19,11 +19,13 @@ xmihd ij injb vss vss sg13_lv_nmos w=0.3u l=0.13u
 * footer 12u/0.7u (8.4 um2) at 400 uA, two fingers because a single finger above
 * about 20u is mis-modelled by the kit
 xmf1f ff1 vbnf vss vss sg13_lv_nmos w=12u l=0.7u ng=2
-* input switches 2.4u/0.26u in separate instances: their threshold over the slope
-* of the previous starved edge is the largest stage error, and their length error averages
-xmf1na fn1 fi ff1 vss sg13_lv_nmos w=2.4u l=0.26u
-xmf1nb fn1 fi ff1 vss sg13_lv_nmos w=2.4u l=0.26u
-xmf1nj fn1 ij ff1 vss sg13_lv_nmos w=2.4u l=0.26u
+* input switches in separate instances: their threshold over the slope of the previous
+* starved edge is the largest stage error, and their length error averages; 1.6u/0.2u,
+* because a larger gate slows that slope as much as it cuts the threshold error, and
+* every femtofarad here switches twice a trigger
+xmf1na fn1 fi ff1 vss sg13_lv_nmos w=1.6u l=0.2u
+xmf1nb fn1 fi ff1 vss sg13_lv_nmos w=1.6u l=0.2u
+xmf1nj fn1 ij ff1 vss sg13_lv_nmos w=1.6u l=0.2u
 * weak pull-up that only holds the idle level; the flush restores it
 xmf1h fh1 vbpf vdd vdd sg13_lv_pmos w=2u l=0.5u
 xmf1pj fh1j ij fh1 vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -32,15 +34,15 @@ xmf1pi fn1 fi fh1j vdd sg13_lv_pmos w=0.6u l=0.13u
 * fast line x2, inverter starved on its rising edge
 * header 24u/0.35u (8.4 um2) in four fingers
 xmf2h fh2 vbpf vdd vdd sg13_lv_pmos w=24u l=0.35u ng=4
-xmf2pa fo fn1 fh2 vdd sg13_lv_pmos w=3.6u l=0.2u
-xmf2pb fo fn1 fh2 vdd sg13_lv_pmos w=3.6u l=0.2u
+xmf2pa fo fn1 fh2 vdd sg13_lv_pmos w=2.4u l=0.2u
+xmf2pb fo fn1 fh2 vdd sg13_lv_pmos w=2.4u l=0.2u
 xmf2n fo fn1 ff2 vss sg13_lv_nmos w=0.6u l=0.13u
 xmf2f ff2 vbnf vss vss sg13_lv_nmos w=1u l=1u
 
-* fast flush, both nodes at once while the window is closed; each device beats
-* only a starved driver, so the fight lasts until the loop input falls
-xmf1fl fn1 flb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xmf2fl fo fl vss vss sg13_lv_nmos w=0.6u l=0.13u
+* fast flush, both nodes at once while the window is closed; each device carries about
+* four times the starved current it overrides, so the fight ends within one transition
+xmf1fl fn1 flb vdd vdd sg13_lv_pmos w=4.5u l=0.13u
+xmf2fl fo fl vss vss sg13_lv_nmos w=1.8u l=0.13u
 
 * fast tap: nor of x1 and the select complement, so only the tapped tile switches
 * the x1 edge falls, so a pmos senses it (half the threshold error of an nmos)
@@ -58,23 +60,23 @@ xmfap busa tapab fa vdd sg13_lv_pmos w=2u l=0.13u
 
 * slow line x1
 xms1f sf1 vbns vss vss sg13_lv_nmos w=12u l=0.7u ng=2
-xms1na sn1 si sf1 vss sg13_lv_nmos w=2.4u l=0.26u
-xms1nb sn1 si sf1 vss sg13_lv_nmos w=2.4u l=0.26u
-xms1nj sn1 ij sf1 vss sg13_lv_nmos w=2.4u l=0.26u
+xms1na sn1 si sf1 vss sg13_lv_nmos w=1.6u l=0.2u
+xms1nb sn1 si sf1 vss sg13_lv_nmos w=1.6u l=0.2u
+xms1nj sn1 ij sf1 vss sg13_lv_nmos w=1.6u l=0.2u
 xms1h sh1 vbps vdd vdd sg13_lv_pmos w=2u l=0.5u
 xms1pj sh1j ij sh1 vdd sg13_lv_pmos w=0.6u l=0.13u
 xms1pi sn1 si sh1j vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * slow line x2
 xms2h sh2 vbps vdd vdd sg13_lv_pmos w=24u l=0.35u ng=4
-xms2pa so sn1 sh2 vdd sg13_lv_pmos w=3.6u l=0.2u
-xms2pb so sn1 sh2 vdd sg13_lv_pmos w=3.6u l=0.2u
+xms2pa so sn1 sh2 vdd sg13_lv_pmos w=2.4u l=0.2u
+xms2pb so sn1 sh2 vdd sg13_lv_pmos w=2.4u l=0.2u
 xms2n so sn1 sf2 vss sg13_lv_nmos w=0.6u l=0.13u
 xms2f sf2 vbns vss vss sg13_lv_nmos w=1u l=1u
 
 * slow flush
-xms1fl sn1 flb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xms2fl so fl vss vss sg13_lv_nmos w=0.6u l=0.13u
+xms1fl sn1 flb vdd vdd sg13_lv_pmos w=4.5u l=0.13u
+xms2fl so fl vss vss sg13_lv_nmos w=1.8u l=0.13u
 
 * slow tap onto the stop bus
 xmsts1 st0 tapbb vdd vdd sg13_lv_pmos w=2u l=0.13u

@@ -8,8 +8,8 @@ Each tile holds one stage of the fast line and one of the slow line, the inject 
 | --- | --- | --- |
 | X1 footer | 12u/0.7u, 2 fingers | 8.4 µm², about 400 µA in the fast line |
 | X2 header | 24u/0.35u, 4 fingers | 8.4 µm², the same current |
-| X1 input switches | 2 instances of 2.4u/0.26u | the largest stage error; see below |
-| X2 input switches | 2 instances of 3.6u/0.2u | the second largest |
+| X1 input switches | 2 instances of 1.6u/0.2u | the largest stage error; see below |
+| X2 input switches | 2 instances of 2.4u/0.2u | the second largest |
 
 The kit's PSP model gives wrong currents for a single finger wider than about 20 µm (a 24 µm finger carried less than a 12 µm one), so every wide device is split into fingers.
 
