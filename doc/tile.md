@@ -15,7 +15,7 @@ The kit's PSP model gives wrong currents for a single finger wider than about 20
 
 A threshold error of a switch device moves its crossing by σVt divided by the slope of its input, and that input is the previous starved edge, about I/C. The switch area is therefore traded against the node capacitance and the line current. Doubling the switch area at constant current only helps until the switch gate dominates the node, and raising the current shortens the current-controlled part of the stage, which brings the stage closer to its floor.
 
-The starving devices run at about 0.1 to 0.2 V of overdrive, not 0.3 V. With 0.3 V the X1 footer and its switch need about Vt + 0.3 V + Vov of input before the full current flows, which at the slow corner (1.08 V, Vt near 0.68 V at −20 C) is almost the whole swing, and the slow-corner unit grew to 1.7 times the typical one. At the lower overdrive the unit moves by +11% and −10% between the corners. The starving devices' mismatch is the third contributor, well below the switches.
+The starving devices run at about 0.34 V of overdrive at typical (gate 0.65 V on the NMOS footers and 0.75 V below the supply on the PMOS headers, against linear thresholds of 0.31 and 0.40 V at these lengths). A smaller W/L at the same area and current (footer 8.6u/1u, header 15u/0.57u) raised the floor from 86 to 106 ps, widened the unit's spread over the corners from 1.25 to 1.5 and raised the stage-difference sigma, so the starving devices were left at this overdrive.
 
 ## Taps
 
