@@ -30,9 +30,9 @@ The slow-line ratios set from the bare floor chain gave a 16 ps fine unit and ab
 
 With a 0.3u/0.6u first tap stage driven by a starved edge, the tap path offset varied by about 7 ps sigma from tile to tile, a parity error of about 0.4 LSI in the fine range. The first stage sees a slow edge, so its threshold mismatch becomes time directly. The first stage and its dummy were enlarged to 1u/2u, which brought the offset sigma to about 3 ps. That is still far above the 0.45 ps of the plan, and the parity error remains the largest term in the fine INL after DDEM.
 
-## Stage mismatch in the fine range out of reach
+## Stage mismatch of the long stage
 
-The stage difference sigma over its mean in the fine range came out at about 0.5 with minimum switches and 0.47 with wider short switches and larger tap buffers (30 samples each, mismatch bench). With the switches doubled in area at L = 0.3 um and twice the line current, the absolute sigma stayed at 6.2 ps while the stage slowed from 225 to 320 ps. The switch threshold mismatch turns into time through the slow starved edge, so a stage varies by about sigma_Vt / (vdd/2) of its delay whatever the sizing, and a 10 ps unit is 1/22 of a 225 ps stage. The three attempts are recorded in signoff/pending. The coarse range meets the row.
+The first tile's fine stage difference varied by 0.53 of the unit (30 samples, mismatch bench) against 0.15. Three attempts resized the switches of the same 207 ps stage: minimum switches and tap buffers (about 0.5), switches of 1u/0.13u and 2u/0.13u at 1.5 times the line current with 1u/2u tap buffers (0.467, 0.534 with the loop gates that opened while flushing), and switches of 4u/0.3u and 3u/0.13u at twice the line current (sigma stayed at 6.2 ps while the stage slowed to 320 ps). A breakdown by device group then showed the cause, which none of the attempts removed: every timing error of a stage scales with its length, and the long stage held a transmission gate in series, a dummy gate and a tap buffer beside the switches. The fix is the short tile (doc/tile.md): two starved gates and nothing in series, switches in separate instances sized against the node capacitance, and taps that switch only in the selected tile.
 
 ## Operating point failures on mismatch draws
 
@@ -45,3 +45,15 @@ The first func and sweep stimulus assumed one blank trigger after reset. The seq
 ## Bench simulation cost
 
 A single core took 4.5 s of CPU for each nanosecond with a 10 ps step and reltol 1e-4, and a 50 ps step moved a 118 ps interval by 3 ps. The step cap, not the tolerance, sets the accuracy: a 10 ps cap with reltol 1e-3 and trapezoidal integration stays within 0.03 ps of a 1 ps reference at 2.7 s of CPU a nanosecond. The benches use that setting, and the power and range benches, which need no sub-picosecond edges, use longer steps.
+
+## Wide single-finger devices mis-modelled
+
+A starved header drawn as one 24 µm finger carried less current than a 12 µm one at the same bias (58 µA against 69 µA at 0.6 V of gate drive, L = 0.35 µm, typ), so the line current fell far below its design value and the slow-corner unit read 1.85 times the typical one on a ten-tile sizing chain. The kit's PSP model misbehaves for a single finger above about 20 µm. Every wide device is now split into fingers (ng) or separate instances, and the same header in four fingers carries 15 times the current of a 1.5 µm device, as its width says.
+
+## Flush weaker than the starved drivers
+
+The first short tile had flush devices of 1.2u (PMOS) and 0.6u (NMOS) against starved drivers of about 400 µA. Neither could win, so every stage stayed in a fight for the whole closed window, and a ten-tile sizing chain drew 1.03 mA at 200 MHz instead of 0.54 mA. The flush devices now carry about four times the starved current (4.5u PMOS on the X1 node, 1.8u NMOS on the X2 node), and the fight ends within one transition.
+
+## Line power against switch area
+
+With 2.4u/0.26u X1 switches and 3.6u/0.2u X2 switches the stage-difference sigma was 11 % of the unit, but the line nodes reached about 40 fF and a ten-tile chain drew 0.54 mA, which would put the lines alone near 0.45 mW. Halving the X1 switch area and taking two thirds of the X2 switch area (1.6u/0.2u and 2.4u/0.2u) kept the same line current and cut the chain to 0.38 mA, at a stage-difference sigma of about 12 % of the unit. Further halving (1.2u/0.2u and 1.8u/0.2u at 225 µA) saved only 0.08 mA more and raised the sigma to 14 %.

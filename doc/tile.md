@@ -19,7 +19,11 @@ The starving devices run at about 0.34 V of overdrive at typical (gate 0.65 V on
 
 ## Taps
 
-Each line is tapped at its X1 output by a NOR of that node and the tap select's complement, followed by two inverters and the A or B transmission gate onto the bus. The X1 output falls, so the tap's sensing device is a PMOS that turns on, and the PMOS threshold mismatch of the kit is about half that of an NMOS of the same area. Only the selected tile's tap switches. An interval of length k therefore holds k X1 transitions and k − 1 X2 transitions of each line. The unit, the difference (T8 − T1)/7, is unchanged; every interval is shorter by about half a unit, which the fixed STOP offset covers.
+Each line is tapped at its X1 output. The tap gate of a line is a PMOS sensing the falling X1 edge, in series with a select PMOS, with two NMOS pull-downs on its output: one on the select complement, which holds the output low in every tile that is not selected, and one on the flush. No device opposes the sensing PMOS while it turns on, so its output rises as soon as the X1 node has fallen by one PMOS threshold, and the kit's PMOS threshold mismatch is about half that of an NMOS of the same area. Only the selected tile's tap switches.
+
+The eight tap outputs of each line are combined in tig_array by a static OR tree, two four-input NORs and a two-input NAND, whose output is the START bus (fast line) or the STOP bus (slow line). Each tile's tap output drives one NMOS gate and its wire, so the per-tile part of the tap path has only light loads and fast edges, and the heavy bus and the dither stage input are driven by devices that every tile shares. The earlier path, two inverters and a transmission gate per tile onto a shared bus, took about 270 ps from the X1 node to the bus, and the drive mismatch of the per-tile inverters and gates over that slow edge gave a tap offset sigma of 3.5 ps at typ and 4.7 ps at the slow corner. A tap at tile 0 to 3 passes the first NOR and one at tile 4 to 7 the second, so the NORs' offset is common to half of the taps; the four tap positions of one length k over d are tiles k − 1, k + 1, k + 3 and k + 5, two in each half, so that offset cancels in the mean over d.
+
+An interval of length k holds k X1 transitions and k − 1 X2 transitions of each line. The unit, the difference (T8 − T1)/7, is unchanged; every interval is shorter by the last X2 transition difference, which the fixed STOP offset covers.
 
 ## Flush
 
