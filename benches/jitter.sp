@@ -1,55 +1,96 @@
-tig jitter: noise of a starved line transition at its trip point, accumulated to the last tap
+tig jitter: noise current of each starved transition, accumulated over a k = 8 interval, fine range
 
-* an estimate from .noise, since ngspice has no periodic noise analysis and its
-* devices are silent in transient: sigma_t = sigma_v / slope for one transition,
-* and a k = 8 interval holds 15 independent transitions on each line
-.include $ROOT/circuits/tig_tile.spice
+* an estimate from .noise, because ngspice has no periodic noise analysis and its
+* devices are silent in transient. A transition that lasts t at a starved current I
+* and a current noise density S_i(f) moves its crossing by
+* sigma_t^2 = int S_i(f) (sin(pi f t) / (pi f))^2 df / I^2, which is S_i t / (2 I^2)
+* for white noise, and keeps the flicker and bias noise within the transition.
+* A k = 8 interval holds eight x1 and seven x2 transitions of each line.
+
 .csparam vh={vdd/2}
-.param vin=0.6
 
 vdd vdd 0 {vdd}
 iref vdd iref {iref}
 riref vdd iref 20meg
 ciref iref 0 1p
-vrange coarse 0 0
-* window held open so that the flush is off
-vtrig trig 0 {vdd}
-vfire fire 0 0
-
-xtrig vdd 0 trig fire vbnf vbpf tb flb en win tig_trigbuf
+vcoarse coarse 0 0
 xbias vdd 0 iref coarse vbnf vbpf vbns vbps vdacf vdacs tig_bias
 
-* tile under test between real neighbours, its fast line input held at the trip point
-vin fin 0 dc {vin} ac 0 pulse(0 {vdd} 100p 100p 100p 1n 2n)
-xprev vdd 0 0 0 pf ps tb 0 0 0 flb vbnf vbpf vbns vbps busa busb tig_tile
-xdut vdd 0 fin ps df ds tb 0 0 0 flb vbnf vbpf vbns vbps busa busb tig_tile
-xnext vdd 0 df ds nf ns tb 0 0 0 flb vbnf vbpf vbns vbps busa busb tig_tile
+* transition times on the array, tile 3 between real neighbours
+vfire fire 0 {vdd}
+vtrig trigsrc 0 pulse(0 {vdd} 1n 50p 50p 2.5n 10n)
+rtrig trigsrc trig 200
+xtrig vdd 0 trig fire vbnf vbpf tb fl flb en win tig_trigbuf
+xa vdd 0 tb fl flb vbnf vbpf vbns vbps busa busb vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 tig_array
+
+* x1 held at mid-swing with its loop input high, through sense sources
+vhigh high 0 dc {vdd} ac 1
+vmid mid 0 {vdd/2}
+xone vdd 0 high high onef ones 0 0 0 0 0 vdd vbnf vbpf vbns vbps onea oneb tig_tile
+vsensef1 xone.fn1 mid 0
+vsenses1 xone.sn1 mid 0
+
+* x2 held at mid-swing, its input pulled low by x1
+xtwo vdd 0 high high twof twos 0 0 0 0 0 vdd vbnf vbpf vbns vbps twoa twob tig_tile
+vsensef2 twof mid 0
+vsenses2 twos mid 0
+
+* sense currents as voltages, 1 V per A
+hf1 nf1 0 vsensef1 1
+hs1 ns1 0 vsenses1 1
+hf2 nf2 0 vsensef2 1
+hs2 ns2 0 vsenses2 1
+
+.tran 5p 3n
 
 .control
 set num_threads=1
+* klu gives wrong noise results
+option sparse
 
-* trip point of x1: the input that puts its output at vdd/2
-dc vin 0 1.2 0.002
-meas dc vtrip when v(xdut.fn1)=vh fall=1
-alterparam vin=$&vtrip
-reset
+op
+let cur_f1 = abs(i(vsensef1))
+let cur_s1 = abs(i(vsenses1))
+let cur_f2 = abs(i(vsensef2))
+let cur_s2 = abs(i(vsenses2))
+let weight_f1 = 8
+let weight_s1 = 8
+let weight_f2 = 7
+let weight_s2 = 7
 
-* output noise at the trip point, integrated to 100 GHz
-noise v(xdut.fn1) vin dec 20 1meg 100g
-setplot noise2
-let sigma_v = sqrt(onoise_total)
-setplot dc1
+save trig xa.f2 xa.f3 xa.s2 xa.s3 xa.xt3.fn1 xa.xt3.sn1
+run
+meas tran tf1 trig v(xa.f2) val=vh rise=1 targ v(xa.xt3.fn1) val=vh fall=1
+meas tran tf2 trig v(xa.xt3.fn1) val=vh fall=1 targ v(xa.f3) val=vh rise=1
+meas tran ts1 trig v(xa.s2) val=vh rise=1 targ v(xa.xt3.sn1) val=vh fall=1
+meas tran ts2 trig v(xa.xt3.sn1) val=vh fall=1 targ v(xa.s3) val=vh rise=1
+delete all
 
-* slope of the starved transition at vdd/2
-tran 1p 1.5n
-meas tran tcross when v(xdut.fn1)=vh fall=1
-let before = tcross - 2e-12
-let after = tcross + 2e-12
-meas tran vbefore find v(xdut.fn1) at=$&before
-meas tran vafter find v(xdut.fn1) at=$&after
-let slope = (vafter - vbefore) / 4e-12
-let sigma_t = noise2.sigma_v / abs(slope)
-let last_tap = sqrt(30) * sigma_t * 1e12
+* one noise run per held node, weighted by the window of its own transition
+set total = 0
+foreach name f1 s1 f2 s2
+  noise v(n$name) vhigh dec 20 1k 100g
+  setplot previous
+  let spectrum = onoise_spectrum^2
+  let f = frequency
+  let count = length(f)
+  let t = tran1.t$name
+  let current = op1.cur_$name
+  let window = (sin(pi*f*t) / (pi*f))^2
+  let weighted = spectrum * window
+  let charge = mean((weighted[1,count-1] + weighted[0,count-2]) * (f[1,count-1] - f[0,count-2])) * (count-1) / 2
+  let sigma = sqrt(charge) / current * 1e12
+  let white_sigma = sqrt(spectrum[count-41] * t / 2) / current * 1e12
+  let variance = $total + op1.weight_$name * sigma^2
+  set total = "$&variance"
+  let t_ps = t * 1e12
+  let current_ua = current * 1e6
+  echo "transition_{$name}_ps = $&t_ps"
+  echo "current_{$name}_ua = $&current_ua"
+  echo "sigma_{$name}_ps = $&sigma"
+  echo "sigma_white_{$name}_ps = $&white_sigma"
+end
+let last_tap = sqrt($total)
 echo "last_tap_fine_ps = $&last_tap"
 .endc
 .end

@@ -2,18 +2,21 @@
 
 .subckt tig_outbuf vdd vss in en out
 
-* nand of the delayed bus and the enable, its in pin sized like a line x1 input
-xmn1 y in m vss sg13_lv_nmos w=0.5u l=0.13u
-xmn2 m en vss vss sg13_lv_nmos w=1u l=0.13u
-xmp1 y in vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xmp2 y en vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+* nand of the delayed bus and the enable
+* the in pin repeats a line x1 input (two 2.4u/0.26u nmos and a 0.6u pmos), so that
+* the dither stage sees the load of a line stage; the split nmos averages the
+* threshold error that the slow dither edge turns into time
+xmna y in m vss sg13_lv_nmos w=2.4u l=0.26u
+xmnb y in m vss sg13_lv_nmos w=2.4u l=0.26u
+xmne m en vss vss sg13_lv_nmos w=4u l=0.13u
+xmpi y in vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmpe y en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
-* taper to a dfrbp clock pin and 20 fF of wire
-xmi1n y1 y vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmi1p y1 y vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xmi2n y2 y1 vss vss sg13_lv_nmos w=1.2u l=0.13u
-xmi2p y2 y1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
-xmi3n out y2 vss vss sg13_lv_nmos w=2.5u l=0.13u
-xmi3p out y2 vdd vdd sg13_lv_pmos w=5u l=0.13u
+* driver for a dfrbp clock pin and 20 fF of wire
+* the rising edge is timed, so its pmos is split to average the length error
+xmdn out y vss vss sg13_lv_nmos w=1.5u l=0.13u
+xmdpa out y vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmdpb out y vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmdpc out y vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 .ends tig_outbuf

@@ -2,63 +2,86 @@
 
 .subckt tig_trigbuf vdd vss trig fire vbnf vbpf tb fl flb en win
 
-* window: opens at the trigger's rise and closes a fixed delay after its fall, so that
-* a coarse k = 8 stop edge still leaves the loop after a 45 % high time at 200 MHz
-xmi1n ti trig vss vss sg13_lv_nmos w=1.5u l=0.13u
-xmi1p ti trig vdd vdd sg13_lv_pmos w=3u l=0.13u
+* delay line input
+xmin ti trig vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmip ti trig vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* delay line, starved from the fast line bias so that it tracks the loop
-xmd1h dh1 vbpf vdd vdd sg13_lv_pmos w=3u l=0.5u
-xmd1p d1 ti dh1 vdd sg13_lv_pmos w=1.2u l=0.13u
+* window delay, four inverters starved from the fast line bias
+* header and footer at the lengths of the line starving devices and an eighth of
+* their width, so that the delay follows the fast line over corners and iref
+xmd1h dh1 vbpf vdd vdd sg13_lv_pmos w=3u l=0.35u
+xmd1p d1 ti dh1 vdd sg13_lv_pmos w=1u l=0.13u
 xmd1n d1 ti df1 vss sg13_lv_nmos w=0.5u l=0.13u
-xmd1f df1 vbnf vss vss sg13_lv_nmos w=1.5u l=1u
-xmd2h dh2 vbpf vdd vdd sg13_lv_pmos w=3u l=0.5u
-xmd2p d2 d1 dh2 vdd sg13_lv_pmos w=1.2u l=0.13u
+xmd1f df1 vbnf vss vss sg13_lv_nmos w=1.5u l=0.7u
+xmd2h dh2 vbpf vdd vdd sg13_lv_pmos w=3u l=0.35u
+xmd2p d2 d1 dh2 vdd sg13_lv_pmos w=1u l=0.13u
 xmd2n d2 d1 df2 vss sg13_lv_nmos w=0.5u l=0.13u
-xmd2f df2 vbnf vss vss sg13_lv_nmos w=1.5u l=1u
-xmd3h dh3 vbpf vdd vdd sg13_lv_pmos w=3u l=0.5u
-xmd3p d3 d2 dh3 vdd sg13_lv_pmos w=1.2u l=0.13u
+xmd2f df2 vbnf vss vss sg13_lv_nmos w=1.5u l=0.7u
+xmd3h dh3 vbpf vdd vdd sg13_lv_pmos w=3u l=0.35u
+xmd3p d3 d2 dh3 vdd sg13_lv_pmos w=1u l=0.13u
 xmd3n d3 d2 df3 vss sg13_lv_nmos w=0.5u l=0.13u
-xmd3f df3 vbnf vss vss sg13_lv_nmos w=1.5u l=1u
-xmd4h dh4 vbpf vdd vdd sg13_lv_pmos w=3u l=0.5u
-xmd4p d4 d3 dh4 vdd sg13_lv_pmos w=1.2u l=0.13u
+xmd3f df3 vbnf vss vss sg13_lv_nmos w=1.5u l=0.7u
+xmd4h dh4 vbpf vdd vdd sg13_lv_pmos w=3u l=0.35u
+xmd4p d4 d3 dh4 vdd sg13_lv_pmos w=1u l=0.13u
 xmd4n d4 d3 df4 vss sg13_lv_nmos w=0.5u l=0.13u
-xmd4f df4 vbnf vss vss sg13_lv_nmos w=1.5u l=1u
-* gate loads that set the window delay near 1.2 ns at typical
-xmcd1 vss d1 vss vss sg13_lv_nmos w=1u l=0.5u
-xmcd2 vss d2 vss vss sg13_lv_nmos w=1u l=0.5u
-xmcd3 vss d3 vss vss sg13_lv_nmos w=1u l=0.5u
-xmcd4 vss d4 vss vss sg13_lv_nmos w=1u l=0.5u
+xmd4f df4 vbnf vss vss sg13_lv_nmos w=1.5u l=0.7u
 
-* window = trig or delayed trig
-xmw1n w ti wm vss sg13_lv_nmos w=2u l=0.13u
-xmw2n wm d4 vss vss sg13_lv_nmos w=2u l=0.13u
-xmw1p w ti vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmw2p w d4 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmw3n wbar w vss vss sg13_lv_nmos w=1u l=0.13u
-xmw3p wbar w vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmw4n win wbar vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmw4p win wbar vdd vdd sg13_lv_pmos w=1u l=0.13u
+* delay loads
+xmcd1 vss d1 vss vss sg13_lv_nmos w=1u l=0.6u
+xmcd2 vss d2 vss vss sg13_lv_nmos w=1u l=0.6u
+xmcd3 vss d3 vss vss sg13_lv_nmos w=1u l=0.6u
+xmcd4 vss d4 vss vss sg13_lv_nmos w=1u l=0.6u
 
-* flush, low while the window is closed, in every tile at once
-xmf1n flb wbar vss vss sg13_lv_nmos w=2u l=0.13u
-xmf1p flb wbar vdd vdd sg13_lv_pmos w=4u l=0.13u
-xmf2n fl w vss vss sg13_lv_nmos w=2u l=0.13u
-xmf2p fl w vdd vdd sg13_lv_pmos w=4u l=0.13u
+* delayed trigger, squared up for the flush gate
+xmdtn dt d4 vss vss sg13_lv_nmos w=1u l=0.13u
+xmdtp dt d4 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* window and fire, inverted onto the bus
-xmg1n g fire gm vss sg13_lv_nmos w=3u l=0.13u
-xmg2n gm w vss vss sg13_lv_nmos w=3u l=0.13u
-xmg1p g fire vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmg2p g w vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmb1n gb g vss vss sg13_lv_nmos w=2u l=0.13u
-xmb1p gb g vdd vdd sg13_lv_pmos w=4u l=0.13u
-* bus driver for sixteen inject gates and the bus wire
-xmb2n tb gb vss vss sg13_lv_nmos w=6u l=0.13u
-xmb2p tb gb vdd vdd sg13_lv_pmos w=12u l=0.13u
+* flush: the window is open while trig or its delayed copy is high
+* trig reaches the fl pull-down directly, so that the flush lets go one gate after the trigger
+xmfln1 fl trig vss vss sg13_lv_nmos w=4u l=0.13u
+xmfln2 fl dt vss vss sg13_lv_nmos w=1u l=0.13u
+xmflp1 flp dt vdd vdd sg13_lv_pmos w=8u l=0.13u
+xmflp2 fl trig flp vdd sg13_lv_pmos w=8u l=0.13u
+xmfbn flb fl vss vss sg13_lv_nmos w=3u l=0.13u
+xmfbp flb fl vdd vdd sg13_lv_pmos w=8u l=0.13u
 
-* output enables
-xme1n en g vss vss sg13_lv_nmos w=1u l=0.13u
-xme1p en g vdd vdd sg13_lv_pmos w=2u l=0.13u
+* sequencer clock
+xmwin win fl vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmwip win fl vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* trig and fire, ready before the flush lets go
+xmtfn1 gtf trig gtfm vss sg13_lv_nmos w=2u l=0.13u
+xmtfn2 gtfm fire vss vss sg13_lv_nmos w=2u l=0.13u
+xmtfp1 gtf trig vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmtfp2 gtf fire vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmtin tf gtf vss vss sg13_lv_nmos w=1u l=0.13u
+xmtip tf gtf vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* bus gate on the flb net itself, so that the bus edge cannot reach a tile
+* before its flush devices are off
+xmgn1 g flb gm vss sg13_lv_nmos w=4u l=0.13u
+xmgn2 gm tf vss vss sg13_lv_nmos w=4u l=0.13u
+xmgp1 g flb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmgp2 g tf vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* bus driver, eight inject gates, one inject node and 30 fF of wire
+xmtbn tb g vss vss sg13_lv_nmos w=4u l=0.13u
+xmtbp tb g vdd vdd sg13_lv_pmos w=8u l=0.13u
+
+* output enable, from shortly after the bus edge of a fired trigger to the
+* window's close; it opens late to give the tap and dither stages their time
+* to return after the last flush, the delay starved like the window's
+xmedh edh vbpf vdd vdd sg13_lv_pmos w=3u l=0.35u
+xmedp gdb g edh vdd sg13_lv_pmos w=1u l=0.13u
+xmedn gdb g vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmedc vss gdb vss vss sg13_lv_nmos w=1u l=0.6u
+xmgdn gd gdb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmgdp gd gdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmdbn dtb dt vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmdbp dtb dt vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmenn1 en gd enm vss sg13_lv_nmos w=2u l=0.13u
+xmenn2 enm dtb vss vss sg13_lv_nmos w=2u l=0.13u
+xmenp1 en gd vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmenp2 en dtb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 .ends tig_trigbuf
