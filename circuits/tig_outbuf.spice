@@ -4,7 +4,7 @@
 
 * nand of the delayed bus and the enable
 * the in pin repeats a line x1 input (two 2.4u/0.26u nmos and a 0.6u pmos), so that
-* the dither stage sees the load of a line stage; the split nmos averages the
+* the dither stage sees the load of a line stage, and the split nmos averages the
 * threshold error that the slow dither edge turns into time
 xmna y in m vss sg13_lv_nmos w=2.4u l=0.26u
 xmnb y in m vss sg13_lv_nmos w=2.4u l=0.26u

@@ -7,8 +7,8 @@ xmin ti trig vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmip ti trig vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * window delay, four inverters starved from the fast line bias
-* header and footer at the lengths of the line starving devices and an eighth of
-* their width, so that the delay follows the fast line over corners and iref
+* headers and footers have the lengths of the line starving devices and an eighth
+* of their width, so that the delay follows the fast line over corners and iref
 xmd1h dh1 vbpf vdd vdd sg13_lv_pmos w=3u l=0.35u
 xmd1p d1 ti dh1 vdd sg13_lv_pmos w=1u l=0.13u
 xmd1n d1 ti df1 vss sg13_lv_nmos w=0.5u l=0.13u
@@ -26,7 +26,8 @@ xmd4p d4 d3 dh4 vdd sg13_lv_pmos w=1u l=0.13u
 xmd4n d4 d3 df4 vss sg13_lv_nmos w=0.5u l=0.13u
 xmd4f df4 vbnf vss vss sg13_lv_nmos w=1.5u l=0.7u
 
-* delay loads
+* delay loads, which put the window's close 1.0 ns after the trigger's fall at
+* typical and 1.25 ns at the slow corner
 xmcd1 vss d1 vss vss sg13_lv_nmos w=1u l=0.6u
 xmcd2 vss d2 vss vss sg13_lv_nmos w=1u l=0.6u
 xmcd3 vss d3 vss vss sg13_lv_nmos w=1u l=0.6u
@@ -36,12 +37,15 @@ xmcd4 vss d4 vss vss sg13_lv_nmos w=1u l=0.6u
 xmdtn dt d4 vss vss sg13_lv_nmos w=1u l=0.13u
 xmdtp dt d4 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* flush: the window is open while trig or its delayed copy is high
-* trig reaches the fl pull-down directly, so that the flush lets go one gate after the trigger
+* flush, released while trig or its delayed copy is high
+* trig drives the fl pull-down directly, so that the flush lets go one gate after
+* the trigger, and the wide pmos stack starts it quickly on 16 gates and 30 fF
 xmfln1 fl trig vss vss sg13_lv_nmos w=4u l=0.13u
 xmfln2 fl dt vss vss sg13_lv_nmos w=1u l=0.13u
 xmflp1 flp dt vdd vdd sg13_lv_pmos w=8u l=0.13u
 xmflp2 fl trig flp vdd sg13_lv_pmos w=8u l=0.13u
+
+* flb driver for 16 gates and 30 fF
 xmfbn flb fl vss vss sg13_lv_nmos w=3u l=0.13u
 xmfbp flb fl vdd vdd sg13_lv_pmos w=8u l=0.13u
 
@@ -49,7 +53,7 @@ xmfbp flb fl vdd vdd sg13_lv_pmos w=8u l=0.13u
 xmwin win fl vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmwip win fl vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* trig and fire, ready before the flush lets go
+* trig and fire
 xmtfn1 gtf trig gtfm vss sg13_lv_nmos w=2u l=0.13u
 xmtfn2 gtfm fire vss vss sg13_lv_nmos w=2u l=0.13u
 xmtfp1 gtf trig vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -68,9 +72,10 @@ xmgp2 g tf vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmtbn tb g vss vss sg13_lv_nmos w=4u l=0.13u
 xmtbp tb g vdd vdd sg13_lv_pmos w=8u l=0.13u
 
-* output enable, from shortly after the bus edge of a fired trigger to the
-* window's close; it opens late to give the tap and dither stages their time
-* to return after the last flush, the delay starved like the window's
+* output enable
+* en opens a starved delay after the bus edge and closes with the window. Opening
+* late gives the taps and dither stages time to return after the last flush. On a
+* blank trigger en opens with the delayed trigger instead, while no edge travels.
 xmedh edh vbpf vdd vdd sg13_lv_pmos w=3u l=0.35u
 xmedp gdb g edh vdd sg13_lv_pmos w=1u l=0.13u
 xmedn gdb g vss vss sg13_lv_nmos w=0.5u l=0.13u
