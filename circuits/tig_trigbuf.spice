@@ -26,12 +26,12 @@ xmd4p d4 d3 dh4 vdd sg13_lv_pmos w=1u l=0.13u
 xmd4n d4 d3 df4 vss sg13_lv_nmos w=0.5u l=0.13u
 xmd4f df4 vbnf vss vss sg13_lv_nmos w=1.5u l=0.7u
 
-* delay loads, which put the window's close 1.0 ns after the trigger's fall at
-* typical and 1.25 ns at the slow corner
-xmcd1 vss d1 vss vss sg13_lv_nmos w=1u l=0.6u
-xmcd2 vss d2 vss vss sg13_lv_nmos w=1u l=0.6u
-xmcd3 vss d3 vss vss sg13_lv_nmos w=1u l=0.6u
-xmcd4 vss d4 vss vss sg13_lv_nmos w=1u l=0.6u
+* delay loads, which put the window's close 0.95 ns after the trigger's fall at
+* typical and 1.2 ns at the slow corner
+xmcd1 vss d1 vss vss sg13_lv_nmos w=1u l=0.5u
+xmcd2 vss d2 vss vss sg13_lv_nmos w=1u l=0.5u
+xmcd3 vss d3 vss vss sg13_lv_nmos w=1u l=0.5u
+xmcd4 vss d4 vss vss sg13_lv_nmos w=1u l=0.5u
 
 * delayed trigger, squared up for the flush gate
 xmdtn dt d4 vss vss sg13_lv_nmos w=1u l=0.13u
@@ -49,9 +49,9 @@ xmflp2 fl trig flp vdd sg13_lv_pmos w=8u l=0.13u
 xmfbn flb fl vss vss sg13_lv_nmos w=3u l=0.13u
 xmfbp flb fl vdd vdd sg13_lv_pmos w=8u l=0.13u
 
-* sequencer clock
-xmwin win fl vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmwip win fl vdd vdd sg13_lv_pmos w=1u l=0.13u
+* sequencer clock, for a few clock pins and their wire
+xmwin win fl vss vss sg13_lv_nmos w=1u l=0.13u
+xmwip win fl vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * trig and fire
 xmtfn1 gtf trig gtfm vss sg13_lv_nmos w=2u l=0.13u
