@@ -42,7 +42,7 @@ xmf2f ff2 vbnf vss vss sg13_lv_nmos w=1u l=1u
 * fast flush, both nodes at once while the window is closed; each device carries about
 * four times the starved current it overrides, so the fight ends within one transition
 xmf1fl fn1 flb vdd vdd sg13_lv_pmos w=4.5u l=0.13u
-xmf2fl fo fl vss vss sg13_lv_nmos w=1.8u l=0.13u
+xmf2fl fo fl vss vss sg13_lv_nmos w=2u l=0.13u
 
 * fast tap: nor of x1 and the select complement, so only the tapped tile switches
 * the x1 edge falls, so a pmos senses it (half the threshold error of an nmos)
@@ -76,7 +76,7 @@ xms2f sf2 vbns vss vss sg13_lv_nmos w=1u l=1u
 
 * slow flush
 xms1fl sn1 flb vdd vdd sg13_lv_pmos w=4.5u l=0.13u
-xms2fl so fl vss vss sg13_lv_nmos w=1.8u l=0.13u
+xms2fl so fl vss vss sg13_lv_nmos w=2u l=0.13u
 
 * slow tap onto the stop bus
 xmsts1 st0 tapbb vdd vdd sg13_lv_pmos w=2u l=0.13u
