@@ -1,6 +1,6 @@
 * tig_tile: one vernier stage, fast and slow line, with its I, A and B switches
 
-.subckt tig_tile vdd vss fi si fo so tb inj tapa tapb fl flb vbnf vbpf vbns vbps busa busb
+.subckt tig_tile vdd vss fi si fo so tb inj tapa tapb fl flb vbnf vbpf vbns vbps outa outb
 
 * select complements
 xmcin injb inj vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -44,19 +44,16 @@ xmf2f ff2 vbnf vss vss sg13_lv_nmos w=1u l=1u
 xmf1fl fn1 flb vdd vdd sg13_lv_pmos w=4.5u l=0.13u
 xmf2fl fo fl vss vss sg13_lv_nmos w=2u l=0.13u
 
-* fast tap: nor of x1 and the select complement, so only the tapped tile switches
-* the x1 edge falls, so a pmos senses it (half the threshold error of an nmos)
-xmfts1 ft0 tapab vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmftpa ft1 fn1 ft0 vdd sg13_lv_pmos w=1.2u l=0.2u
-xmftpb ft1 fn1 ft0 vdd sg13_lv_pmos w=1.2u l=0.2u
-xmftn ft1 fn1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmfts2 ft1 tapab vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmfb1n ft2 ft1 vss vss sg13_lv_nmos w=1u l=0.13u
-xmfb1p ft2 ft1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmfb2n fa ft2 vss vss sg13_lv_nmos w=2u l=0.13u
-xmfb2p fa ft2 vdd vdd sg13_lv_pmos w=4u l=0.13u
-xmfan busa tapa fa vss sg13_lv_nmos w=1u l=0.13u
-xmfap busa tapab fa vdd sg13_lv_pmos w=2u l=0.13u
+* fast tap onto the start tree
+* a pmos pair senses the falling x1 edge with nothing opposing it, so the output rises
+* one pmos threshold below vdd; the select complement holds it low in other tiles and
+* the flush resets it. 2.4u/0.2u: the pair's threshold error over the x1 slope and its
+* drive error over the output edge are about equal here
+xmfts ft0 tapab vdd vdd sg13_lv_pmos w=6u l=0.13u
+xmftpa outa fn1 ft0 vdd sg13_lv_pmos w=2.4u l=0.2u
+xmftpb outa fn1 ft0 vdd sg13_lv_pmos w=2.4u l=0.2u
+xmftsn outa tapab vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmftfl outa fl vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * slow line x1
 xms1f sf1 vbns vss vss sg13_lv_nmos w=12u l=0.7u ng=2
@@ -78,17 +75,11 @@ xms2f sf2 vbns vss vss sg13_lv_nmos w=1u l=1u
 xms1fl sn1 flb vdd vdd sg13_lv_pmos w=4.5u l=0.13u
 xms2fl so fl vss vss sg13_lv_nmos w=2u l=0.13u
 
-* slow tap onto the stop bus
-xmsts1 st0 tapbb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmstpa st1 sn1 st0 vdd sg13_lv_pmos w=1.2u l=0.2u
-xmstpb st1 sn1 st0 vdd sg13_lv_pmos w=1.2u l=0.2u
-xmstn st1 sn1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmsts2 st1 tapbb vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmsb1n st2 st1 vss vss sg13_lv_nmos w=1u l=0.13u
-xmsb1p st2 st1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmsb2n sb st2 vss vss sg13_lv_nmos w=2u l=0.13u
-xmsb2p sb st2 vdd vdd sg13_lv_pmos w=4u l=0.13u
-xmsbn busb tapb sb vss sg13_lv_nmos w=1u l=0.13u
-xmsbp busb tapbb sb vdd sg13_lv_pmos w=2u l=0.13u
+* slow tap onto the stop tree
+xmsts st0 tapbb vdd vdd sg13_lv_pmos w=6u l=0.13u
+xmstpa outb sn1 st0 vdd sg13_lv_pmos w=2.4u l=0.2u
+xmstpb outb sn1 st0 vdd sg13_lv_pmos w=2.4u l=0.2u
+xmstsn outb tapbb vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmstfl outb fl vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 .ends tig_tile
