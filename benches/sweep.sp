@@ -15,8 +15,9 @@ irefc vdd irefc {iref}
 rirefc vdd irefc 20meg
 cirefc irefc 0 1p
 
-* 200 MHz trigger, 50 % duty, 50 ps edges, through 200 ohm
-vtrig trigsrc 0 pulse(0 {vdd} 5n 50p 50p 2.45n 5n)
+* 250 MHz trigger, 50 % duty, 50 ps edges, through 200 ohm; the loop and the window
+* leave 0.5 ns of quiet time at typ, and the shorter period saves a fifth of the run
+vtrig trigsrc 0 pulse(0 {vdd} 5n 50p 50p 1.95n 4n)
 rtrig trigsrc trig 200
 
 * range pins
@@ -24,16 +25,16 @@ vfine fine 0 0
 vcoarse coarse 0 {vdd}
 
 * sequencer inputs through 1 kohm: one reset, code 15, then 0, then 8
-* trigger n rises at 5 + 5n ns and the code is taken when its window closes;
+* trigger n rises at 5 + 4n ns and the code is taken when its window closes;
 * reset blanks two triggers and each code change two more
 vrst rstsrc 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
 rrst rstsrc rst 1k
 vrun run 0 {vdd}
 vramp ramp 0 0
-vcin0 cin0src 0 pwl(0 {vdd} 31n {vdd} 31.05n 0)
-vcin1 cin1src 0 pwl(0 {vdd} 31n {vdd} 31.05n 0)
-vcin2 cin2src 0 pwl(0 {vdd} 31n {vdd} 31.05n 0)
-vcin3 cin3src 0 pwl(0 {vdd} 31n {vdd} 31.05n 0 61n 0 61.05n {vdd})
+vcin0 cin0src 0 pwl(0 {vdd} 26n {vdd} 26.05n 0)
+vcin1 cin1src 0 pwl(0 {vdd} 26n {vdd} 26.05n 0)
+vcin2 cin2src 0 pwl(0 {vdd} 26n {vdd} 26.05n 0)
+vcin3 cin3src 0 pwl(0 {vdd} 26n {vdd} 26.05n 0 50n 0 50.05n {vdd})
 rcin0 cin0src cin0 1k
 rcin1 cin1src cin1 1k
 rcin2 cin2src cin2 1k
@@ -60,7 +61,7 @@ vtdcd tdcd 0 0
 vtdcr tdcr 0 {vdd}
 
 * the run ends before trigger 46, which would repeat k = 2, d = 0 at code 8
-.tran 10p 234n
+.tran 10p 188n
 
 .control
 set num_threads=1

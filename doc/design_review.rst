@@ -92,3 +92,88 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - moderate
      - tig_seq has parameters for its start state and step order, and func takes unit and INL at code 8 with the extreme codes as extra triggers.
      - ``benches/func.sp``, figures ``func.unit_*_ps`` and ``func.inl_*_lsi``.
+
+Second review
+-------------
+
+After the first circuits, the plan's tile was revised to a short stage, and a reviewer who had no part in the revision worked cases through it by hand (S1 to S6). The tile as designed departs from the revised plan in its taps, its flush and the holders on the unmeasured edges (doc/tile.md); a further reviewer worked cases through that tile on the kit's models (T1 to T8), and another through the revised tap (U rows). Findings S2, S6 and the DAC rows are covered by the dither bench; where a row names a figure, the README gives its value and run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The matching rules conflicted, and at 1.3 times a 132 ps floor the stage difference still read 19 % of the unit.
+     - serious
+     - A short tile: a NOR and an inverter per line with nothing in series, switches split into separate instances and sized against the node capacitance. The rule is held in picoseconds per line stage.
+     - ``benches/mismatch.sp`` (30 samples), figures ``mismatch.diff_*_ps`` and the tile-to-tile figures; ``make mismatch-breakdown`` (doc/mismatch.md); ``benches/floor.sp`` at typ and slow (doc/floor.md).
+   * - S2
+     - Neither START option of a full-copy dither stage gives the span (2.0 units, or a 0.12 LSI bow).
+     - serious
+     - A 32-segment string with both trees on its middle sixteen taps, tap c at (8.5 + c)/32, and a full line-stage copy in each dither stage.
+     - ``benches/dither.sp``, figures ``dither.span_*_lsi``, ``dither.min_step_*_lsi`` and ``dither.curve_*_lsi`` at every corner; the planted DAC fault.
+   * - S3
+     - The INL budget does not close with a 1 ps tap offset.
+     - serious
+     - Taps that switch only in the selected tile, a sensing PMOS with nothing opposing it and an OR tree per line in place of per-tile gates onto a shared bus (see T2).
+     - ``benches/mismatch.sp``, figures ``mismatch.tap_sigma_*_ps`` and ``mismatch.parity_*_ps``; ``benches/sweep.sp``, figures ``sweep.inl_*_lsi``. The model's INL rows come with the model.
+   * - S4
+     - Line power is over the limit once every node switches twice a trigger.
+     - serious
+     - Switch area traded against node capacitance, flush sized at about four times the starved current so that its fight ends within one transition.
+     - ``benches/power.sp`` in both ranges at typ. The gate-level sequencer's share comes with the flow and is listed.
+   * - S5
+     - The shortest interval was budgeted on the tap offset alone.
+     - moderate
+     - A fixed offset in the STOP dither stage, set from the whole spread printed by the mismatch bench.
+     - ``benches/mismatch.sp`` prints each part of the spread; ``func.shortest_*_ps`` and ``sweep.shortest_*_ps``.
+   * - S6
+     - The DAC settles too slowly when its tap drives line-sized gates.
+     - moderate
+     - Each dither stage takes the tap on one small gate of a local bias chain.
+     - ``benches/dither.sp``, figures ``dither.step1_error_*_lsi`` and ``dither.step8_error_*_lsi``.
+   * - T1
+     - Flush devices of 0.6u and 1.2u lost to 400 µA starved drivers, so at the slow corner the loop never cleared after a trigger or at power-up, and at typ it drew about 7 mA for 0.86 ns.
+     - serious
+     - Flush devices of 2u (NMOS, X2 node) and 4.5u (PMOS, X1 node), about four times the starved current.
+     - ``benches/func.sp`` at 55 % duty at every corner, figure ``func.bad_pairs``; ``benches/power.sp``.
+   * - T2
+     - The tap path through two inverters and a transmission gate per tile onto a shared bus took 270 ps, and its offset sigma was 3.1 ps at typ and 5.4 ps at the slow corner, for a fine INL of about 0.57 LSI at 3 sigma.
+     - serious
+     - An unopposed PMOS sense gate per tile and an OR tree per line in the array, so the per-tile part of the path drives only a light load.
+     - ``benches/mismatch.sp`` (30 samples), figures ``mismatch.tap_sigma_*_ps``; ``benches/sweep.sp``, figures ``sweep.inl_*_lsi``.
+   * - T3
+     - The tile array drew 1.2 mW at typ, most of it in the flush fight.
+     - serious
+     - The stronger flush ends the fight, and the switches were sized down.
+     - ``benches/power.sp``, both ranges at typ.
+   * - T4
+     - A 12 ps STOP offset keeps the shortest interval only 2.7 sigma above zero at the slow corner.
+     - moderate
+     - The offset is set from the spread that the mismatch bench prints.
+     - ``benches/mismatch.sp``, figures ``shortest_*``; ``sweep.bad_pairs``.
+   * - T5
+     - The flush is released by the trigger edge that injects, and a release 200 ps late moves an interval by 15 ps.
+     - moderate
+     - The trigger bus is gated by the flb net itself, so the bus edge cannot reach a tile before its flush devices are off.
+     - ``benches/func.sp`` at every corner.
+   * - T6
+     - The tile note quoted a starving overdrive of 0.1 to 0.2 V and thresholds that disagree with the kit.
+     - moderate
+     - The note now gives the measured overdrive, about 0.34 V, which keeps the plan's 0.3 V rule.
+     - doc/tile.md.
+   * - T7
+     - Each line stage varies by 1.05 and 1.12 ps, above the plan's 0.9 ps cap.
+     - minor
+     - Open: the stage difference meets the 15 % row with the present switches, and larger switches cost line power.
+     - ``benches/mismatch.sp``, tile-to-tile figures.
+   * - T8
+     - The untrimmed unit is 16 % low at the fast corner, against a 12 % target.
+     - minor
+     - Open: within the 30 % row.
+     - ``benches/func.sp``, figures ``func.unit_*_ps`` at every corner.
