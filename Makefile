@@ -41,5 +41,12 @@ signoff: cosim
 	@status=0; signoff run signoff/tig.toml || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
+# mismatch of one device group at a time, outside CI; BREAKDOWN_SAMPLES=30 for more
+BREAKDOWN_SAMPLES ?= 8
+
+.PHONY: mismatch-breakdown
+mismatch-breakdown:
+	tclsh benches/breakdown.tcl --samples $(BREAKDOWN_SAMPLES)
+
 clean:
 	rm -rf build

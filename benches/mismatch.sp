@@ -1,6 +1,8 @@
-tig mismatch: one edge once round the loop in each range, every tile's lines and taps
+tig mismatch: every tile's stage and tap paths, and the shortest interval's parts, in both ranges
 
-.param range=0
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.csparam vh={vdd/2}
+.csparam vsup={vdd}
 
 vdd vdd 0 {vdd}
 iref vdd iref {iref}
@@ -8,75 +10,125 @@ riref vdd iref 20meg
 ciref iref 0 1p
 
 * one trigger with 50 ps edges through 200 ohm
-vtrig trigsrc 0 pulse(0 {vdd} 1n 50p 50p 3n 10n)
+vtrig trigsrc 0 pulse(0 {vdd} 0.2n 50p 50p 3n 10n)
 rtrig trigsrc trig 200
 
-* static selects through 1 kohm: inject at tile 0, tap at tile 7
-vsel injsrc 0 {vdd}
-rsel injsrc injon 1k
+* pins through 1 kohm: code 0; range, injection and taps are set in .control
+vlow lowsrc 0 0
+rlow lowsrc low 1k
 vfire firesrc 0 {vdd}
 rfire firesrc fire 1k
-vrange rangesrc 0 {range*vdd}
+vrange rangesrc 0 0
 rrange rangesrc coarse 1k
+vinj0 injsrc0 0 0
+vinj1 injsrc1 0 0
+vinj2 injsrc2 0 0
+vinj3 injsrc3 0 0
+vinj4 injsrc4 0 0
+vinj5 injsrc5 0 0
+vinj6 injsrc6 0 0
+vinj7 injsrc7 0 0
+rinj0 injsrc0 inj0 1k
+rinj1 injsrc1 inj1 1k
+rinj2 injsrc2 inj2 1k
+rinj3 injsrc3 inj3 1k
+rinj4 injsrc4 inj4 1k
+rinj5 injsrc5 inj5 1k
+rinj6 injsrc6 inj6 1k
+rinj7 injsrc7 inj7 1k
+vtap0 tapsrc0 0 0
+vtap1 tapsrc1 0 0
+vtap2 tapsrc2 0 0
+vtap3 tapsrc3 0 0
+vtap4 tapsrc4 0 0
+vtap5 tapsrc5 0 0
+vtap6 tapsrc6 0 0
+vtap7 tapsrc7 0 0
+rtap0 tapsrc0 tap0 1k
+rtap1 tapsrc1 tap1 1k
+rtap2 tapsrc2 tap2 1k
+rtap3 tapsrc3 tap3 1k
+rtap4 tapsrc4 tap4 1k
+rtap5 tapsrc5 tap5 1k
+rtap6 tapsrc6 tap6 1k
+rtap7 tapsrc7 tap7 1k
 
-xtrig vdd 0 trig fire vbnf vbpf tb flb en win tig_trigbuf
+xtrig vdd 0 trig fire vbnf vbpf tb fl flb en win tig_trigbuf
 xbias vdd 0 iref coarse vbnf vbpf vbns vbps vdacf vdacs tig_bias
-xarray vdd 0 tb flb vbnf vbpf vbns vbps busa busb injon 0 0 0 0 0 0 0 0 0 0 0 0 0 0 injon 0 0 0 0 0 0 0 injon tig_array
+xarray vdd 0 tb fl flb vbnf vbpf vbns vbps busa busb inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tig_array
+xdac vdd 0 vdacf vdacs low low low low vdstop vdstart tig_dac
 
-* dither stages as the bus loads, their footers at the dac ends
-xvcda vdd 0 busa dla vdacf vbpf vbpf vbnf tig_vcd
-xvcdb vdd 0 busb dlb vdacs vbpf vbps vbnf tig_vcd
+* dither stages and output buffers as in tig_core, each output on a tdc clock pin and 20 fF
+xvcda vdd 0 busa dla vdstart tig_vcd
+xvcdb vdd 0 busb dlb vdstop tig_vcd
 cdla dla 0 5f
 cdlb dlb 0 5f
-
-.tran 10p 4.5n
+xouta vdd 0 dla en start tig_outbuf
+xoutb vdd 0 dlb en stop tig_outbuf
+xtdca qa qna start tdcd tdcr vdd 0 sg13g2_dfrbp_1
+xtdcb qb qnb stop tdcd tdcr vdd 0 sg13g2_dfrbp_1
+cwa start 0 20f
+cwb stop 0 20f
+vtdcd tdcd 0 0
+vtdcr tdcr 0 {vdd}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save trig xarray.f0 xarray.s0 xarray.xt0.fa xarray.xt0.sb xarray.f1 xarray.s1 xarray.xt1.fa xarray.xt1.sb xarray.f2 xarray.s2 xarray.xt2.fa xarray.xt2.sb xarray.f3 xarray.s3 xarray.xt3.fa xarray.xt3.sb xarray.f4 xarray.s4 xarray.xt4.fa xarray.xt4.sb xarray.f5 xarray.s5 xarray.xt5.fa xarray.xt5.sb xarray.f6 xarray.s6 xarray.xt6.fa xarray.xt6.sb xarray.f7 xarray.s7 xarray.xt7.fa xarray.xt7.sb
+
+set nodes = ( trig busa busb dla dlb start stop )
+foreach i 0 1 2 3 4 5 6 7
+  set nodes = ( $nodes xarray.f{$i} xarray.s{$i} xarray.xt{$i}.fn1 xarray.xt{$i}.sn1 )
+end
+save $nodes
+
 foreach r 0 1
-  alterparam range=$r
-  reset
-  run
-let fo_0 = v(xarray.f0)
-let so_0 = v(xarray.s0)
-let fa_0 = v(xarray.xt0.fa)
-let sb_0 = v(xarray.xt0.sb)
-let fo_1 = v(xarray.f1)
-let so_1 = v(xarray.s1)
-let fa_1 = v(xarray.xt1.fa)
-let sb_1 = v(xarray.xt1.sb)
-let fo_2 = v(xarray.f2)
-let so_2 = v(xarray.s2)
-let fa_2 = v(xarray.xt2.fa)
-let sb_2 = v(xarray.xt2.sb)
-let fo_3 = v(xarray.f3)
-let so_3 = v(xarray.s3)
-let fa_3 = v(xarray.xt3.fa)
-let sb_3 = v(xarray.xt3.sb)
-let fo_4 = v(xarray.f4)
-let so_4 = v(xarray.s4)
-let fa_4 = v(xarray.xt4.fa)
-let sb_4 = v(xarray.xt4.sb)
-let fo_5 = v(xarray.f5)
-let so_5 = v(xarray.s5)
-let fa_5 = v(xarray.xt5.fa)
-let sb_5 = v(xarray.xt5.sb)
-let fo_6 = v(xarray.f6)
-let so_6 = v(xarray.s6)
-let fa_6 = v(xarray.xt6.fa)
-let sb_6 = v(xarray.xt6.sb)
-let fo_7 = v(xarray.f7)
-let so_7 = v(xarray.s7)
-let fa_7 = v(xarray.xt7.fa)
-let sb_7 = v(xarray.xt7.sb)
-  let trig = v(trig)
   if $r = 0
-    wrdata nodes_fine.dat trig fo_0 so_0 fa_0 sb_0 fo_1 so_1 fa_1 sb_1 fo_2 so_2 fa_2 sb_2 fo_3 so_3 fa_3 sb_3 fo_4 so_4 fa_4 sb_4 fo_5 so_5 fa_5 sb_5 fo_6 so_6 fa_6 sb_6 fo_7 so_7 fa_7 sb_7
+    set range = fine
+    alter vrange dc = 0
   else
-    wrdata nodes_coarse.dat trig fo_0 so_0 fa_0 sb_0 fo_1 so_1 fa_1 sb_1 fo_2 so_2 fa_2 sb_2 fo_3 so_3 fa_3 sb_3 fo_4 so_4 fa_4 sb_4 fo_5 so_5 fa_5 sb_5 fo_6 so_6 fa_6 sb_6 fo_7 so_7 fa_7 sb_7
+    set range = coarse
+    alter vrange dc = $&vsup
+  end
+
+  * shortest interval, injected and tapped at tile 0; its bus edge plus one
+  * slow stage sets where the tile runs end
+  alter vinj0 dc = $&vsup
+  alter vtap0 dc = $&vsup
+  tran 5p 2.5n
+  meas tran short_so0_s when v(xarray.s0)=vh rise=1
+  meas tran short_so1_s when v(xarray.s1)=vh rise=1
+  meas tran short_busb_s when v(busb)=vh rise=1
+  let end = short_busb_s + short_so1_s - short_so0_s + 100e-12
+  set end = "$&end"
+  let fn_0 = v(xarray.xt0.fn1)
+  let sn_0 = v(xarray.xt0.sn1)
+  wrdata nodes_{$range}_short.dat trig busa busb fn_0 sn_0 dla dlb start stop
+  alter vinj0 dc = 0
+  alter vtap0 dc = 0
+  destroy all
+
+  * one run for each tile, tapped alone because two selected taps on one bus
+  * fight through their gates, and injected from the tile before it so that
+  * every stage is timed at the same place in the loop
+  set previous = 7
+  foreach i 0 1 2 3 4 5 6 7
+    alter vinj{$previous} dc = $&vsup
+    alter vtap{$i} dc = $&vsup
+    tran 5p $end
+    let fo_{$previous} = v(xarray.f{$previous})
+    let so_{$previous} = v(xarray.s{$previous})
+    let fo_{$i} = v(xarray.f{$i})
+    let so_{$i} = v(xarray.s{$i})
+    let fn_{$i} = v(xarray.xt{$i}.fn1)
+    let sn_{$i} = v(xarray.xt{$i}.sn1)
+    wrdata nodes_{$range}_{$i}.dat trig busa busb fo_{$previous} so_{$previous} fn_{$i} sn_{$i} fo_{$i} so_{$i}
+    alter vinj{$previous} dc = 0
+    alter vtap{$i} dc = 0
+    destroy all
+    set previous = $i
   end
 end
 .endc

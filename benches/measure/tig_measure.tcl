@@ -251,13 +251,14 @@ proc tig::crossings {times values threshold {direction rising}} {
     return $result
 }
 
-proc tig::first_crossing {times values threshold after name} {
-    foreach time [crossings $times $values $threshold either] {
+proc tig::first_crossing {times values threshold after name {direction either}} {
+    foreach time [crossings $times $values $threshold $direction] {
         if {$time >= $after} {
             return $time
         }
     }
-    error "$name: no crossing of [format %.4g $threshold] V after [ns $after] ns"
+    set kind [expr {$direction eq "either" ? "" : "$direction "}]
+    error "$name: no ${kind}crossing of [format %.4g $threshold] V after [ns $after] ns"
 }
 
 proc tig::ns {seconds} {
@@ -809,62 +810,132 @@ proc tig::dither_figures {records} {
         min_step $least curve $worst step1 $step1 step8 $step8 bad [bad_pairs $records]
 }
 
-# mismatch runs: one edge once round the loop
+# mismatch runs: one run for each tile, injected from the tile before it, and
+# one for the shortest interval, injected and tapped at tile 0
 
-proc tig::mismatch_nodes {} {
-    set nodes {}
-    for {set tile 0} {$tile < 8} {incr tile} {
-        lappend nodes fo_$tile so_$tile fa_$tile sb_$tile
+proc tig::mismatch_nodes {run} {
+    if {$run eq "short"} {
+        return {trig busa busb fn_0 sn_0 dla dlb start stop}
     }
-    return $nodes
+    if {![string is integer -strict $run] || $run < 0 || $run > 7} {
+        error "no run $run"
+    }
+    set previous [expr {($run + 7) % 8}]
+    list trig busa busb fo_$previous so_$previous fn_$run sn_$run fo_$run so_$run
 }
 
-# node polarity varies along the line, so each node gives its first crossing
-# in either direction after the trigger (trig when present, else the start
-# of the record)
-proc tig::mismatch_figures {waves vdd} {
+# the x1 nodes fall and every other node rises; each node gives its first
+# crossing in its own direction after the first rise of trig
+proc tig::mismatch_edges {waves vdd run} {
     set threshold [expr {$vdd / 2.0}]
     set times [dict get $waves time]
-    set after [lindex $times 0]
-    if {[dict exists $waves trig]} {
-        set edges [crossings $times [dict get $waves trig] $threshold rising]
-        if {![llength $edges]} {
-            error "no rising edge on trig"
-        }
-        set after [lindex $edges 0]
-    }
-    foreach node [mismatch_nodes] {
-        set edge($node) [first_crossing $times [dict get $waves $node] $threshold $after $node]
+    set after [lindex [trigger_edges $waves $threshold] 0]
+    set nodes [lrange [mismatch_nodes $run] 1 end]
+    set keys {busa busb}
+    if {$run eq "short"} {
+        lappend keys fast_x1 slow_x1 dla dlb start stop
+    } else {
+        lappend keys fast_in slow_in fast_x1 slow_x1 fast_out slow_out
     }
 
-    foreach line {fo so} {
-        for {set tile 1} {$tile < 8} {incr tile} {
-            if {$edge(${line}_$tile) <= $edge(${line}_[expr {$tile - 1}])} {
-                error "${line}_$tile switches before ${line}_[expr {$tile - 1}]"
-            }
+    set edges [dict create]
+    set names [dict create]
+    foreach node $nodes key $keys {
+        if {![dict exists $waves $node]} {
+            error "no vector $node"
         }
+        set direction [expr {[regexp {^[fs]n_} $node] ? "falling" : "rising"}]
+        dict set edges $key [first_crossing $times [dict get $waves $node] $threshold $after $node $direction]
+        dict set names $key $node
     }
 
-    set slow {}
-    set fast {}
-    set offsets {}
-    for {set tile 0} {$tile < 8} {incr tile} {
-        lappend slow $edge(so_$tile)
-        lappend fast $edge(fo_$tile)
-        lappend offsets [expr {($edge(sb_$tile) - $edge(so_$tile)) - ($edge(fa_$tile) - $edge(fo_$tile))}]
+    foreach {early late} {fast_in fast_x1 fast_x1 fast_out slow_in slow_x1 slow_x1 slow_out
+                          fast_x1 busa slow_x1 busb busa dla dla start busb dlb dlb stop} {
+        if {[dict exists $edges $early] && [dict exists $edges $late]
+            && [dict get $edges $late] <= [dict get $edges $early]} {
+            error "[dict get $names $late] switches before [dict get $names $early]"
+        }
     }
-    set odd [mean [lmap {even odd} $offsets {set odd}]]
-    set even [mean [lmap {even odd} $offsets {set even}]]
-    dict create diff [stage_difference $slow $fast 4] offsets $offsets \
-        tap_sigma [sample_sigma $offsets] parity [expr {$odd - $even}]
+    return $edges
 }
 
-proc tig::stage_difference {slow fast tile} {
-    if {$tile < 1 || $tile >= [llength $slow] || [llength $slow] != [llength $fast]} {
-        error "stage difference needs tiles $tile and [expr {$tile - 1}] on both lines"
+proc tig::mismatch_figure_names {} {
+    list diff diff_mean diff_tile_sigma fast_sigma slow_sigma tap_sigma parity \
+        short_line short_tap short_vcd short_out
+}
+
+proc tig::edges_of {edges keys what} {
+    lmap key $keys {
+        if {![dict exists $edges $key]} {
+            error "$what: no $key edge"
+        }
+        dict get $edges $key
     }
-    set previous [expr {$tile - 1}]
-    expr {([lindex $slow $tile] - [lindex $slow $previous]) - ([lindex $fast $tile] - [lindex $fast $previous])}
+}
+
+# runs holds the edges of the runs of tiles 0 to 7 and short those of the
+# shortest interval's run
+proc tig::mismatch_figures {runs short} {
+    if {[llength $runs] != 8} {
+        error "expected the runs of tiles 0 to 7, found [llength $runs]"
+    }
+    set fast {}
+    set slow {}
+    set offsets {}
+    set tile 0
+    foreach edges $runs {
+        lassign [edges_of $edges {fast_in slow_in fast_x1 slow_x1 fast_out slow_out busa busb} "tile $tile"] \
+            fast_in slow_in fast_x1 slow_x1 fast_out slow_out busa busb
+        lappend fast [expr {$fast_out - $fast_in}]
+        lappend slow [expr {$slow_out - $slow_in}]
+        lappend offsets [expr {($busb - $slow_x1) - ($busa - $fast_x1)}]
+        incr tile
+    }
+    set differences [lmap later $slow earlier $fast {expr {$later - $earlier}}]
+    set even [mean [lmap {first second} $offsets {set first}]]
+    set odd [mean [lmap {first second} $offsets {set second}]]
+
+    lassign [edges_of $short {fast_x1 slow_x1 busa busb dla dlb start stop} "shortest interval"] \
+        fast_x1 slow_x1 busa busb dla dlb start stop
+    dict create diff [lindex $differences 4] diff_mean [mean $differences] \
+        diff_tile_sigma [sample_sigma $differences] \
+        fast_sigma [sample_sigma $fast] slow_sigma [sample_sigma $slow] \
+        tap_sigma [sample_sigma $offsets] parity [expr {$even - $odd}] \
+        short_line [expr {$slow_x1 - $fast_x1}] \
+        short_tap [expr {($busb - $slow_x1) - ($busa - $fast_x1)}] \
+        short_vcd [expr {($dlb - $busb) - ($dla - $busa)}] \
+        short_out [expr {($stop - $dlb) - ($start - $dla)}] \
+        fast $fast slow $slow differences $differences offsets $offsets
+}
+
+proc tig::mismatch_folder {folder vdd} {
+    set result [dict create]
+    foreach range {fine coarse} {
+        dict set result $range [tagged $range {
+            set runs {}
+            foreach run {0 1 2 3 4 5 6 7 short} {
+                set path [file join $folder nodes_${range}_$run.dat]
+                lappend runs [mismatch_edges [read_waves $path [mismatch_nodes $run]] $vdd $run]
+            }
+            mismatch_figures [lrange $runs 0 7] [lindex $runs 8]
+        }]
+    }
+    return $result
+}
+
+# sigmas of equal sample counts, pooled: the root of their mean square
+proc tig::pooled_sigma {sigmas} {
+    if {![llength $sigmas]} {
+        error "no sigma to pool"
+    }
+    set sum 0.0
+    foreach sigma $sigmas {
+        if {![string is double -strict $sigma] || $sigma < 0} {
+            error "not a sigma: $sigma"
+        }
+        set sum [expr {$sum + $sigma ** 2}]
+    }
+    expr {sqrt($sum / [llength $sigmas])}
 }
 
 # settling

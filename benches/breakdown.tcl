@@ -1,0 +1,276 @@
+package require Tcl 8.6
+
+source [file join [file dirname [file normalize [info script]]] measure tig_measure.tcl]
+
+namespace eval breakdown {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # devices that keep their mismatch, as {cell instances} pairs, * for every one
+    variable groups {
+        switches {{tig_tile {xmf1na xmf1nb xmf1pi xmf2pa xmf2pb xmf2n
+                             xms1na xms1nb xms1pi xms2pa xms2pb xms2n}}}
+        starving {{tig_tile {xmf1f xmf2h xms1f xms2h}}}
+        taps     {{tig_tile {xmcin xmcip xmign xmigp xmihd xmf1nj xmf1pj xms1nj xms1pj
+                             xmcan xmcap xmfts1 xmftpa xmftpb xmftn xmfts2 xmfb1n xmfb1p xmfb2n xmfb2p xmfan xmfap
+                             xmcbn xmcbp xmsts1 xmstpa xmstpb xmstn xmsts2 xmsb1n xmsb1p xmsb2n xmsb2p xmsbn xmsbp}}}
+        loads    {{tig_tile {xmf1h xmf2f xmf1fl xmf2fl xms1h xms2f xms1fl xms2fl}}}
+        bias     {{tig_bias *}}
+        all      {{* *}}
+        none     {}
+    }
+    variable tile_groups {switches starving taps loads}
+
+    variable kit_devices {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos rppd rsil rhigh cap_cmim cap_rfcmim}
+
+    # supply of the typ corner, where the breakdown runs
+    variable vdd 1.2
+}
+
+# netlist lines, continuations joined, as {cell instance model line}; the
+# instance and model are empty on lines that hold no instance
+
+proc breakdown::parse {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set cell ""
+    lmap line $lines {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set instance ""
+        set model ""
+        switch -glob -- [lindex $words 0] {
+            .subckt {set cell [lindex $words 1]}
+            .ends {set cell ""}
+            x* {
+                set instance [lindex $words 0]
+                set model [lindex [lsearch -all -inline -not $words *=*] end]
+            }
+        }
+        list $cell $instance $model $line
+    }
+}
+
+proc breakdown::subckts {texts} {
+    set names {}
+    foreach text $texts {
+        foreach item [parse $text] {
+            if {[regexp -nocase {^\s*\.subckt\s+(\S+)} [lindex $item 3] -> name]} {
+                lappend names [string tolower $name]
+            }
+        }
+    }
+    return $names
+}
+
+proc breakdown::keeps {group cell instance} {
+    variable groups
+    foreach pair [dict get $groups $group] {
+        lassign $pair cells instances
+        if {($cells eq "*" || $cells eq $cell) && ($instances eq "*" || $instance in $instances)} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# every tile device must sit in exactly one tile group, and every name in a
+# tile group must be a tile device
+proc breakdown::check_tile {text} {
+    variable groups
+    variable tile_groups
+    variable kit_devices
+    set held {}
+    foreach item [parse $text] {
+        lassign $item cell instance model
+        if {$cell ne "tig_tile" || $model ni $kit_devices} {
+            continue
+        }
+        lappend held $instance
+        set owners [lmap group $tile_groups {
+            if {![keeps $group $cell $instance]} continue
+            set group
+        }]
+        if {![llength $owners]} {
+            error "tig_tile device $instance is in no group"
+        }
+        if {[llength $owners] > 1} {
+            error "tig_tile device $instance is in [join $owners { and }]"
+        }
+    }
+    foreach group $tile_groups {
+        foreach pair [dict get $groups $group] {
+            foreach instance [lindex $pair 1] {
+                if {$instance ni $held} {
+                    error "group $group names $instance, which tig_tile does not hold"
+                }
+            }
+        }
+    }
+}
+
+# mismatch off on every kit device outside the group; a model that looks
+# like a kit device but is not known fails, so that no device keeps its
+# mismatch unnoticed
+proc breakdown::disable {text group subckts} {
+    variable kit_devices
+    set lines {}
+    foreach item [parse $text] {
+        lassign $item cell instance model line
+        if {$model in $kit_devices} {
+            if {[string match -nocase *mm_ok* $line]} {
+                error "$cell $instance: mm_ok is set already"
+            }
+            if {![keeps $group $cell $instance]} {
+                append line " mm_ok=0"
+            }
+        } elseif {$model ne "" && $model ni $subckts && [regexp {^(sg13_|cap_|r)} $model]} {
+            error "$cell $instance: unknown kit device $model"
+        }
+        lappend lines $line
+    }
+    join $lines \n
+}
+
+# sigmas over the samples: the tile-to-tile one pooled, the others of one value a sample
+
+proc breakdown::summary {samples} {
+    if {[llength $samples] < 2} {
+        error "a summary needs two or more samples, found [llength $samples]"
+    }
+    set result [dict create samples [llength $samples]]
+    foreach range {fine coarse} {
+        set figures [lmap sample $samples {dict get $sample $range}]
+        foreach key {diff_tile_sigma diff_mean diff tap_sigma} {
+            set $key [lmap figure $figures {dict get $figure $key}]
+        }
+        dict set result $range [dict create tile [tig::pooled_sigma $diff_tile_sigma] \
+            mean [tig::sample_sigma $diff_mean] locked [tig::sample_sigma $diff] \
+            tap [tig::pooled_sigma $tap_sigma]]
+    }
+    return $result
+}
+
+proc breakdown::table {summaries} {
+    set lines {
+        "| Group | Samples | Tile, fine | Mean, fine | Tile 4, fine | Tap, fine | Tile, coarse | Mean, coarse | Tile 4, coarse | Tap, coarse |"
+        "|---|---|---|---|---|---|---|---|---|---|"
+    }
+    dict for {group summary} $summaries {
+        set row "| $group | [dict get $summary samples] |"
+        foreach range {fine coarse} {
+            foreach key {tile mean locked tap} {
+                append row [format " %.2f |" [expr {[dict get $summary $range $key] * 1e12}]]
+            }
+        }
+        lappend lines $row
+    }
+    join $lines \n
+}
+
+# one group: the netlists copied with its mismatch alone, then the mismatch bench on them
+
+proc breakdown::write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    try {
+        puts -nonewline $channel $text
+    } finally {
+        close $channel
+    }
+}
+
+proc breakdown::run_group {group folder samples jobs} {
+    variable root
+    variable vdd
+    file delete -force $folder
+
+    set netlists [lsort [glob -directory [file join $root circuits] *.spice]]
+    set texts [lmap path $netlists {tig::read_text $path}]
+    set subckts [subckts $texts]
+    foreach path $netlists text $texts {
+        if {[file tail $path] eq "tig_tile.spice"} {
+            check_tile $text
+        }
+        write_file [file join $folder circuits [file tail $path]] [disable $text $group $subckts]
+    }
+    foreach path {signoff/tig.toml signoff/tig.limits.toml benches/mismatch.sp
+                  benches/post/mismatch.tcl benches/measure/tig_measure.tcl} {
+        file mkdir [file join $folder [file dirname $path]]
+        file copy [file join $root $path] [file join $folder $path]
+    }
+
+    # signoff sim may exit non-zero on a missed row, so the samples' own files
+    # decide whether the run worked
+    set log [file join $folder sim.log]
+    set here [pwd]
+    cd $folder
+    try {
+        catch {exec signoff sim signoff/tig.toml mismatch --corner typ --samples $samples -j $jobs >& $log}
+    } finally {
+        cd $here
+    }
+    set runs [lsort -dictionary [glob -nocomplain -directory \
+        [file join $folder build signoff tig.sim.mismatch spec mismatch] typ_sample_*]]
+    if {[llength $runs] != $samples} {
+        error "$group: expected $samples samples, found [llength $runs]; see $log"
+    }
+    lmap run $runs {
+        tig::tagged "$group, [file tail $run]" {tig::mismatch_folder $run $vdd}
+    }
+}
+
+proc breakdown::main {arguments} {
+    variable root
+    variable groups
+    set usage "usage: tclsh benches/breakdown.tcl ?--samples N? ?--jobs N? ?GROUP ...?,\
+               GROUP one of [join [dict keys $groups] {, }]"
+    set samples 8
+    set jobs 2
+    set chosen {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        switch -- $option {
+            --samples - --jobs {
+                set arguments [lassign $arguments value]
+                set least [expr {$option eq "--samples" ? 2 : 1}]
+                if {![string is integer -strict $value] || $value < $least} {
+                    error "$option needs a whole number of at least $least"
+                }
+                set [string range $option 2 end] $value
+            }
+            default {
+                if {![dict exists $groups $option]} {
+                    error $usage
+                }
+                lappend chosen $option
+            }
+        }
+    }
+    if {![llength $chosen]} {
+        set chosen [dict keys $groups]
+    }
+
+    # with no mismatch every sample is the same, so two show the floor
+    set summaries [dict create]
+    foreach group $chosen {
+        set count [expr {$group eq "none" ? 2 : $samples}]
+        puts stderr "$group: $count samples"
+        set figures [run_group $group [file join $root build breakdown $group] $count $jobs]
+        dict set summaries $group [summary $figures]
+    }
+    set table [table $summaries]
+    write_file [file join $root build breakdown table.md] $table\n
+    puts $table
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {breakdown::main $argv} message]} {
+        puts stderr "breakdown: $message"
+        exit 1
+    }
+}

@@ -52,7 +52,26 @@ The dither figures are taken in units (LSI) as follows.
 
 A dither run fails when a ramp code or its fired trigger at k = 4 is missing, when either step run holds fewer than two fired triggers at k = 4, or when no 8-code step follows the ramp.
 
-Mismatch runs take, for each node, its first crossing in either direction after the trigger. The trigger is the first rising edge of `trig` when the file holds that vector, and otherwise the start of the record. The fast and slow line outputs must switch in tile order.
+## Mismatch runs
+
+The mismatch deck makes nine runs in each range T (fine or coarse), each with one trigger. Run t, for t = 0 to 7, injects at the tile before tile t (tile 7 for tile 0) and selects the taps of tile t alone, since two selected taps on one bus drive each other through their gates. It writes `nodes_T_t.dat` with the line outputs of both tiles (`fo_p`, `so_p`, `fo_t`, `so_t`), the X1 nodes of tile t (`fn_t`, `sn_t`) and the buses (`busa`, `busb`). The short run injects and taps at tile 0, as the shortest interval does (k = 1, d = 0, code 0), and writes `nodes_T_short.dat` with `fn_0`, `sn_0`, the buses, the dither stage outputs (`dla`, `dlb`) and the output pins (`start`, `stop`). Every file also holds `trig`.
+
+Each node gives its first crossing after the first rising crossing of `trig`, falling for the X1 nodes and rising for all others. In a tile run the X1 node must switch after the loop input and before the tile's output and its bus. In the short run each node of the START and STOP paths must switch after the one before it.
+
+| Figure | Definition |
+| --- | --- |
+| diff | stage difference of tile 4: its slow stage (`so_3` to `so_4`) minus its fast stage (`fo_3` to `fo_4`) |
+| diff_mean | mean of the eight stage differences |
+| diff_tile_sigma | sample sigma (n - 1) of the eight stage differences about their own mean |
+| fast_sigma, slow_sigma | sample sigma of the eight fast or slow stage delays |
+| tap_sigma | sample sigma of the eight tap offsets, each the slow tap path (`sn_t` to `busb`) minus the fast one (`fn_t` to `busa`) |
+| parity | mean tap offset of the even tiles minus that of the odd tiles |
+| short_line | `sn_0` minus `fn_0` in the short run |
+| short_tap | tap offset of tile 0 in the short run |
+| short_vcd | STOP dither stage delay (`busb` to `dlb`) minus the START one (`busa` to `dla`) |
+| short_out | STOP output buffer delay (`dlb` to `stop`) minus the START one (`dla` to `start`) |
+
+The four short figures add up to STOP minus START of the short run. diff_tile_sigma is a spread within one sample; over several samples it is pooled as the root mean square of the samples' values. The sigma of diff_mean over the samples is the part that moves every stage of a sample alike, such as the bias mirror's ratio error. The device-group breakdown (`make mismatch-breakdown`) reduces each of its samples in the same way and pools them as above.
 
 ## Scripts
 
@@ -62,7 +81,7 @@ Each script is called as `tclsh benches/post/BENCH.tcl [DIR]`, with DIR defaulti
 | --- | --- | --- |
 | func.tcl | edges.dat (trig, startf, stopf, startc, stopc), seq.trace | unit_fine_ps at 45 % and at 55 %, unit_coarse_ps at 45 % and at 55 %, inl_fine_lsi, inl_coarse_lsi, bad_pairs, shortest_fine_ps, shortest_coarse_ps |
 | sweep.tcl | edges.dat (trig, startf, stopf, startc, stopc), seq.trace | inl_fine_lsi, unit_fine_ps, shortest_fine_ps, inl_coarse_lsi, unit_coarse_ps, shortest_coarse_ps, bad_pairs |
-| mismatch.tcl | nodes_T.dat for T = fine, coarse | diff_fine_ps, diff_coarse_ps, tap_sigma_fine_ps, tap_sigma_coarse_ps, parity_fine_ps, parity_coarse_ps |
+| mismatch.tcl | nodes_T_R.dat for T = fine, coarse and R = 0 to 7, short | each figure of the mismatch table as NAME_fine_ps, then NAME_coarse_ps, in the table's order |
 | dither.tcl | edges_T.dat for T = fine, coarse | span, min_step, curve, step1_error and step8_error (in LSI), each for fine and then coarse, bad_pairs, unit_fine_ps, unit_coarse_ps |
 | range.tcl | bias_to_coarse.dat, bias_to_fine.dat | settle_to_coarse_ns, settle_to_fine_ns |
 
