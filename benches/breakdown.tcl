@@ -11,8 +11,12 @@ namespace eval breakdown {
                              xms1na xms1nb xms1pi xms2pa xms2pb xms2n}}}
         starving {{tig_tile {xmf1f xmf2h xms1f xms2h}}}
         taps     {{tig_tile {xmcin xmcip xmign xmigp xmihd xmf1nj xmf1pj xms1nj xms1pj
-                             xmcan xmcap xmfts1 xmftpa xmftpb xmftn xmfts2 xmfb1n xmfb1p xmfb2n xmfb2p xmfan xmfap
-                             xmcbn xmcbp xmsts1 xmstpa xmstpb xmstn xmsts2 xmsb1n xmsb1p xmsb2n xmsb2p xmsbn xmsbp}}}
+                             xmcan xmcap xmfts xmftpa xmftpb xmftsn xmftfl
+                             xmcbn xmcbp xmsts xmstpa xmstpb xmstsn xmstfl}}
+                  {tig_array {xmoa0n0 xmoa0n1 xmoa0n2 xmoa0n3 xmoa0p0 xmoa0p1 xmoa0p2 xmoa0p3 xmoa1n0 xmoa1n1
+                              xmoa1n2 xmoa1n3 xmoa1p0 xmoa1p1 xmoa1p2 xmoa1p3 xmoann0 xmoann1 xmoanm0 xmoanm1
+                              xmob0n0 xmob0n1 xmob0n2 xmob0n3 xmob0p0 xmob0p1 xmob0p2 xmob0p3 xmob1n0 xmob1n1
+                              xmob1n2 xmob1n3 xmob1p0 xmob1p1 xmob1p2 xmob1p3 xmobnn0 xmobnn1 xmobnm0 xmobnm1}}}
         loads    {{tig_tile {xmf1h xmf2f xmf1fl xmf2fl xms1h xms2f xms1fl xms2fl}}}
         bias     {{tig_bias *}}
         all      {{* *}}
@@ -104,6 +108,9 @@ proc breakdown::check_tile {text} {
     }
     foreach group $tile_groups {
         foreach pair [dict get $groups $group] {
+            if {[lindex $pair 0] ne "tig_tile"} {
+                continue
+            }
             foreach instance [lindex $pair 1] {
                 if {$instance ni $held} {
                     error "group $group names $instance, which tig_tile does not hold"
