@@ -1,8 +1,9 @@
-tig dither: code ramp at k = 4, one- and eight-code steps at 200 MHz, k = 1 and 8 for the unit
+tig dither: code ramp at k = 4 with the sequencer's blank triggers, one- and eight-code steps, k = 1 and 8 for the unit
 
 .include $ROOT/circuits/tig_core.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param range=0
+.param blanks=4
 .csparam vh={vdd/2}
 
 vdd vdd 0 {vdd}
@@ -14,14 +15,18 @@ ciref iref 0 1p
 vtrig trigsrc 0 pulse(0 {vdd} 5n 50p 50p 2.45n 5n)
 rtrig trigsrc trig 200
 
-* trigger n rises at 5 + 5n ns; its code and taps are set 0.6 ns before, after the window has closed
-* n = 0 to 15: code n at k = 4, each the first trigger after a one-code step
-* n = 16: code 15 again (settled); n = 17 and 18: code 7 after an eight-code step, then settled
-* n = 19 and 20: k = 1 and k = 8 at code 7
+* trigger m rises at 5 + 5m ns; its code, tap and fire are set 0.6 ns before, after the
+* window has closed, as the sequencer sets them
+* m = 0 and 1: blank at code 0
+* ramp: each code 0 to 15 holds the sequencer's blank triggers, then one fired trigger at k = 4
+* then two more fired triggers at code 15, settled, for the one-code step
+* then code 7, an eight-code step: blanks, k = 4, k = 1, k = 8 and k = 4 again, settled
 .func step() {floor((time - 4.4n) / 5n)}
-.func code_at(m) {m < 0 ? 0 : (m < 16 ? m : (m < 17 ? 15 : 7))}
-.func fire_at(m) {m < 0 ? 0 : 1}
-.func tap_at(m) {m < 19 ? 3 : (m == 19 ? 0 : 7)}
+.func ramp_end() {2 + 16 * (blanks + 1)}
+.func ramp_slot(m) {m - 2 - (blanks + 1) * floor((m - 2) / (blanks + 1))}
+.func code_at(m) {m < 2 ? 0 : (m < ramp_end() ? floor((m - 2) / (blanks + 1)) : (m < ramp_end() + 2 ? 15 : 7))}
+.func fire_at(m) {m < 2 ? 0 : (m < ramp_end() ? (ramp_slot(m) == blanks ? 1 : 0) : (m < ramp_end() + 2 ? 1 : (m < ramp_end() + 2 + blanks ? 0 : (m < ramp_end() + blanks + 6 ? 1 : 0))))}
+.func tap_at(m) {m == ramp_end() + blanks + 3 ? 0 : (m == ramp_end() + blanks + 4 ? 7 : 3)}
 .func bit(value, b) {floor(value / 2 ** b) - 2 * floor(value / 2 ** (b + 1))}
 bc0 c0src 0 v = {vdd} * bit(code_at(step()), 0)
 bc1 c1src 0 v = {vdd} * bit(code_at(step()), 1)
@@ -66,7 +71,8 @@ cwp stop 0 20f
 vtdcd tdcd 0 0
 vtdcr tdcr 0 {vdd}
 
-.tran 10p 110n
+* the last trigger is number 17 blanks + 23; its stop edge leaves within 3 ns
+.tran 10p {5n * (17 * blanks + 24) + 3n}
 
 .control
 set num_threads=1
