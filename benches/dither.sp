@@ -69,7 +69,10 @@ xtdcp qp qnp stop tdcd tdcr vdd 0 sg13g2_dfrbp_1
 cws start 0 20f
 cwp stop 0 20f
 vtdcd tdcd 0 0
-vtdcr tdcr 0 {vdd}
+* the tdc flops start in reset, so that every latch of the deck has a defined state
+* whatever operating point ngspice finds; the loop starts flushed because the window
+* is closed while trig is low
+vtdcr tdcr 0 pwl(0 0 1n 0 1.05n {vdd})
 
 * the last trigger is number 17 blanks + 23; its stop edge leaves within 3 ns
 .tran 10p {5n * (17 * blanks + 24) + 3n}

@@ -71,7 +71,10 @@ xtdcb qb qnb stop tdcd tdcr vdd 0 sg13g2_dfrbp_1
 cwa start 0 20f
 cwb stop 0 20f
 vtdcd tdcd 0 0
-vtdcr tdcr 0 {vdd}
+* the tdc flops start in reset, so that every latch of the deck has a defined state
+* whatever operating point ngspice finds; the loop starts flushed because the window
+* is closed while trig is low
+vtdcr tdcr 0 pwl(0 0 1n 0 1.05n {vdd})
 
 .control
 set num_threads=1

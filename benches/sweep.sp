@@ -58,7 +58,10 @@ cwpf stopf 0 20f
 cwsc startc 0 20f
 cwpc stopc 0 20f
 vtdcd tdcd 0 0
-vtdcr tdcr 0 {vdd}
+* the tdc flops start in reset, so that every latch of the deck has a defined state
+* whatever operating point ngspice finds; the loop starts flushed because the window
+* is closed while trig is low
+vtdcr tdcr 0 pwl(0 0 1n 0 1.05n {vdd})
 
 * the run ends before trigger 46, which would repeat k = 2, d = 0 at code 8
 .tran 10p 188n
