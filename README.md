@@ -1,21 +1,21 @@
 # TIG: self-test time-interval generator for IHP SG13G2
 
-The TIG produces START and STOP edge pairs whose spacing covers the range of an on-die time-to-digital converter densely and uniformly enough for the histogram INL test. It is a closed loop of eight current-starved Vernier tiles. Each fired rising edge of the trigger enters the loop at one tile and leaves it as START on the fast line and STOP on the slow line at a later tile, so the interval is k Vernier units plus a dither offset. A sequencer rotates the injection and tap tiles in steps of two (deterministic dynamic element matching over four positions) and ramps a 4-bit resistor-string dither, so every interval length is made by four groups of stages and every unit is covered in sixteen steps. The unit (LSI) is 10 ps in the fine range and 40 ps in the coarse range, selected by a pin. The technique follows W. Liu, H. Xing, L. Jin, R. Geiger and D. Chen, "A Test Strategy for Time-to-Digital Converters Using Dynamic Element Matching and Dithering".
+The TIG produces START and STOP edge pairs whose spacing covers the range of an on-die time-to-digital converter densely and uniformly enough for the histogram INL test. It is a closed loop of eight current-starved Vernier tiles. Each fired rising edge of the trigger enters the loop at one tile and leaves it as START from the fast line and STOP from the slow line at a later tile, so the interval is k Vernier units plus a dither offset. A sequencer rotates the injection and tap tiles in steps of two (deterministic dynamic element matching over four positions) and ramps a 4-bit resistor-string dither, so every interval length is made by four groups of stages and every unit is covered in sixteen steps. The unit (LSI) is 10 ps in the fine range and 40 ps in the coarse range, selected by a pin. The technique follows W. Liu, H. Xing, L. Jin, R. Geiger and D. Chen, "A Test Strategy for Time-to-Digital Converters Using Dynamic Element Matching and Dithering".
 
 ```
  iref ──► tig_bias ──vbnf/vbpf, vbns/vbps──────────────────────────────┐
  coarse ─►   │      └─vdacf, vdacs─► tig_dac ─vdstop, vdstart──────────┐│
              │                                                          ││
- trig ──► tig_trigbuf ─tb, flb─► tig_array (8 tiles, closed loop) ◄────┼┘
- fire ──►    │                    │ busa (A set)        │ busb (B set) │
-             │                    ▼                     ▼              │
-             │        tig_vcd (vdstart, fast offset)  tig_vcd (vdstop, slow offset) ◄┘
-             │                    ▼                     ▼
+ trig ──► tig_trigbuf ─tb, fl, flb─► tig_array (8 tiles, closed loop) ◄┼┘
+ fire ──►    │                        │ busa (START tree) │ busb (STOP tree)
+             │                        ▼                   ▼            │
+             │             tig_vcd (vdstart)     tig_vcd_stop (vdstop) ◄┘
+             │                        ▼                   ▼
              ├─en──────────► tig_outbuf ──► start   tig_outbuf ──► stop ──► TDC inputs
              └─win ──► tig_seq (falling edge): inj[7:0], tap_a[7:0], tap_b[7:0], code[3:0], fire
 ```
 
-The measurement window (`win`) opens with the trigger's rise and closes about 1.2 ns after its fall, through a delay line starved from the fast-line bias. While it is closed, every tile is flushed to its idle level at once, the output buffers are disabled, and the sequencer moves the selects. The coarse k = 8 STOP edge therefore leaves the loop within the window at 200 MHz and 45 % to 55 % duty.
+Each line stage is a NOR (loop input and inject input) and an inverter, each starved on the edge that travels, with nothing in series (doc/tile.md). The measurement window (`win`) opens with the trigger's rise and closes a tracking delay after its fall. While it is closed, both nodes of every stage are flushed to idle, the trigger bus is held low, the output buffers are disabled and the sequencer moves the selects. The trigger bus is gated by the flush net itself, so an edge cannot reach a tile before its flush devices are off.
 
 ## Results
 
@@ -53,13 +53,14 @@ The rows not met, and every part not built yet, stand in `signoff/pending`, whic
 
 | Cell | Function |
 |---|---|
-| tig_tile | One Vernier stage: fast and slow line, each a starved inverter, a loop or inject transmission gate, a flush device and a second starved inverter, with a tap buffer and an A or B gate onto the bus. A dummy gate on the first node equals the tap buffer input on the second. |
-| tig_array | Eight tiles in a closed loop, with estimated loads on the loop links, buses and bias lines. |
-| tig_bias | Range-select mirror from iref. The fast line is the same in both ranges; the range pin switches two of six slow-line fingers. It also sets the two DAC end voltages through replicas of the tig_vcd footer. |
-| tig_dac | rppd string of sixteen 30 kohm segments with half segments at both ends, and two 16-way gate trees: the STOP tap on the code, the START tap on 15 minus the code. |
-| tig_vcd | Dither stage: a copy of a line stage with its loads, its first footer on the DAC voltage and its second header on the slow (STOP) or fast (START) bias, which adds half a unit to STOP. |
-| tig_outbuf | NAND of the delayed bus and the enable, and a taper to one sg13g2_dfrbp_1 clock pin and 20 fF. |
-| tig_trigbuf | Trigger input, window delay line, flush, gated trigger bus and enables. |
+| tig_tile | One Vernier stage of each line: a NOR of the loop and inject inputs starved on its falling edge, an inverter starved on its rising edge, weak holders on the other edges, flush devices on both nodes, the inject gate shared by both lines, and per line a tap gate (an unopposed PMOS sensing the X1 node, enabled by the tap select). |
+| tig_array | Eight tiles in a closed loop and, per line, an OR tree of two four-input NORs and a NAND from the eight tap outputs to the START or STOP bus. Estimated wire loads on the loop links, tap wires, buses and bias lines until the array is drawn. |
+| tig_bias | Range-select mirror from iref in long-channel units. The fast line is the same in both ranges; the range pin switches two of six slow-line units. It also sets the two DAC end voltages through replica diodes at the fast and slow line currents. |
+| tig_dac | rppd string of 32 segments between the replica ends and two 16-way gate trees on its middle sixteen taps: the STOP tap on the code, the START tap on 15 minus the code. |
+| tig_vcd | Dither stage: a full copy of a line stage with its loads, whose header and footer follow the DAC tap through a local copy of the line's bias chain. |
+| tig_vcd_stop | The STOP copy of tig_vcd with the fixed STOP offset, which keeps the shortest interval above zero. |
+| tig_outbuf | NAND of the delayed bus and the enable, and a driver for one sg13g2_dfrbp_1 clock pin and 20 fF. |
+| tig_trigbuf | Trigger input, tracking window delay, flush drivers, gated trigger bus, output enable and sequencer clock. |
 | tig_core | Analog top of the cells above. |
 | tig_seq | Synthesisable sequencer (rtl/tig_seq.sv), clocked on the falling edge of `win`. |
 
@@ -90,7 +91,7 @@ make          # the whole circuit at typical with its sequencer, then its interv
 make test     # what CI runs: measurement tests, sequencer tests, synthesis check, signoff run
 ```
 
-`make test` ends with `signoff run signoff/tig.toml` and prints `signoff/pending`. The project needs these tools on the machine: `signoff` (the sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off), ngspice 45 with XSPICE d_cosim and the Icarus shim, Icarus Verilog, Yosys, Tcl 8.6 with tcltest, and the IHP SG13G2 kit under PDK_ROOT.
+`make test` ends with `signoff run` on every configuration in signoff/ (signoff/tig.toml for the whole TIG, signoff/tig_array.toml for the unit array) and prints `signoff/pending`. `make mismatch-breakdown` (outside CI) breaks the stage mismatch down by device group (doc/mismatch.md). The project needs these tools on the machine: `signoff` (the sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off), ngspice 45 with XSPICE d_cosim and the Icarus shim, Icarus Verilog, Yosys, Tcl 8.6 with tcltest, and the IHP SG13G2 kit under PDK_ROOT.
 
 ## Bench CPU time
 
@@ -112,7 +113,9 @@ The whole `signoff run` took about 45 minutes of wall time on 8 cores, above the
 
 ## Documents
 
-- doc/floor.md: the stage floor and how the line currents were set.
+- doc/tile.md: the Vernier tile, its sizing and its taps.
+- doc/floor.md: the stage floor and the line currents.
+- doc/mismatch.md: the stage mismatch by device group.
 - doc/design_review.rst: the review findings and the test that covers each.
 - doc/failures.md: design failures met so far, with cause and fix.
 - benches/measure/README.md: the measurement code and its figures.

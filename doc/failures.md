@@ -57,3 +57,27 @@ The first short tile had flush devices of 1.2u (PMOS) and 0.6u (NMOS) against st
 ## Line power against switch area
 
 With 2.4u/0.26u X1 switches and 3.6u/0.2u X2 switches the stage-difference sigma was 11 % of the unit, but the line nodes reached about 40 fF and a ten-tile chain drew 0.54 mA, which would put the lines alone near 0.45 mW. Halving the X1 switch area and taking two thirds of the X2 switch area (1.6u/0.2u and 2.4u/0.2u) kept the same line current and cut the chain to 0.38 mA, at a stage-difference sigma of about 12 % of the unit. Further halving (1.2u/0.2u and 1.8u/0.2u at 225 µA) saved only 0.08 mA more and raised the sigma to 14 %.
+
+## Trigger bus driven at the operating point
+
+The trigger buffer of the first cut held the trigger bus high while the window was closed, so the injecting tile fired at the operating point and the floor bench found no edge. The rewritten buffer gates the bus with the trigger, fire and the flb net itself, so the bus is low while the window is closed and cannot rise before the flush devices are off.
+
+## Slow trigger to bus at the slow corner
+
+The bus edge followed the trigger by 0.58 to 0.63 ns at the slow corner, through flb, a three-input NAND and a weak driver. The flush is now a NOR of the trigger and its delayed copy, trig AND fire is computed ahead of the bus gate, and the bus gate has two inputs; the latency is 0.33 ns.
+
+## Dither outputs high when the next window opened
+
+At the slow corner and 55 % duty, the tap, the bus and the dither stages had not returned from the previous edge when the output enable rose with the next trigger, about 1.2 ns after the flush began. The enable now opens through a starved delay after the bus edge of a fired trigger and closes with the window.
+
+## Output buffer offset
+
+The first output buffer took 197 ps with an offset sigma of 4.1 ps between its two copies: a 0.5u input NMOS and a 1.5u/3u driver switched on slow edges. Its input now repeats a line X1 input (two split NMOS) and a single split driver follows; the offset sigma is 0.91 ps at typ.
+
+## Tap offset through per-tile buffers on a shared bus
+
+The first short tile tapped each line through a NOR, two inverters and a transmission gate onto a bus shared by the eight tiles. The path took about 270 ps, and the drive mismatch of each tile's inverters and gate over the slow bus edge gave a tap offset sigma of 3.5 ps at typ and 4.7 ps at the slow corner (eight samples of a single tap, sizing chain). Wider inverters and gates did not help, because they loaded the shared bus as much as they drove it. The taps are now a PMOS sense gate per tile with nothing opposing it and an OR tree per line in the array, so the per-tile devices drive only light loads; the tile-to-tile sigma of the sense gate alone fell to about 0.9 ps on the sizing chain.
+
+## Jitter over the stretch row
+
+The jitter estimate from .noise reads 1.26 ps at typ against the 1 ps stretch row. The devices alone give 0.65 ps; the rest is the noise of the bias lines, which is slow, shared by every tile of a line, and so adds in amplitude along the line. Filtering the bias lines in tig_bias would remove most of it; it is not built yet.
