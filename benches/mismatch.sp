@@ -83,7 +83,7 @@ set wr_vecnames
 
 set nodes = ( trig busa busb dla dlb start stop )
 foreach i 0 1 2 3 4 5 6 7
-  set nodes = ( $nodes xarray.f{$i} xarray.s{$i} xarray.xt{$i}.fn1 xarray.xt{$i}.sn1 )
+  set nodes = ( $nodes xarray.f{$i} xarray.s{$i} xarray.xt{$i}.fn1 xarray.xt{$i}.sn1 xarray.oa{$i} xarray.ob{$i} )
 end
 save $nodes
 
@@ -96,16 +96,10 @@ foreach r 0 1
     alter vrange dc = $&vsup
   end
 
-  * shortest interval, injected and tapped at tile 0; its bus edge plus one
-  * slow stage sets where the tile runs end
+  * shortest interval, injected and tapped at tile 0
   alter vinj0 dc = $&vsup
   alter vtap0 dc = $&vsup
   tran 5p 2.5n
-  meas tran short_so0_s when v(xarray.s0)=vh rise=1
-  meas tran short_so1_s when v(xarray.s1)=vh rise=1
-  meas tran short_busb_s when v(busb)=vh rise=1
-  let end = short_busb_s + short_so1_s - short_so0_s + 100e-12
-  set end = "$&end"
   let fn_0 = v(xarray.xt0.fn1)
   let sn_0 = v(xarray.xt0.sn1)
   wrdata nodes_{$range}_short.dat trig busa busb fn_0 sn_0 dla dlb start stop
@@ -113,25 +107,47 @@ foreach r 0 1
   alter vtap0 dc = 0
   destroy all
 
-  * one run for each tile, tapped alone because two selected taps on one bus
-  * fight through their gates, and injected from the tile before it so that
-  * every stage is timed at the same place in the loop
-  set previous = 7
+  * every tap selected, so that each tile's tap gate switches; with the or trees
+  * the selected taps no longer fight, and a tile's tap path is read at its own
+  * tap output, ahead of the tree. Injection at tile 0 times tiles 1 to 7 in one
+  * round, and injection at tile 4 times tile 0, each from its loop input
   foreach i 0 1 2 3 4 5 6 7
-    alter vinj{$previous} dc = $&vsup
     alter vtap{$i} dc = $&vsup
-    tran 5p $end
-    let fo_{$previous} = v(xarray.f{$previous})
-    let so_{$previous} = v(xarray.s{$previous})
-    let fo_{$i} = v(xarray.f{$i})
-    let so_{$i} = v(xarray.s{$i})
-    let fn_{$i} = v(xarray.xt{$i}.fn1)
-    let sn_{$i} = v(xarray.xt{$i}.sn1)
-    wrdata nodes_{$range}_{$i}.dat trig busa busb fo_{$previous} so_{$previous} fn_{$i} sn_{$i} fo_{$i} so_{$i}
-    alter vinj{$previous} dc = 0
-    alter vtap{$i} dc = 0
+  end
+  foreach start 0 4
+    alter vinj{$start} dc = $&vsup
+    tran 5p 3n
+    set previous = 7
+    foreach i 0 1 2 3 4 5 6 7
+      if $start = 0
+        set timed = 1
+        if $i = 0
+          set timed = 0
+        end
+      else
+        set timed = 0
+        if $i = 0
+          set timed = 1
+        end
+      end
+      if $timed = 1
+        let fo_{$previous} = v(xarray.f{$previous})
+        let so_{$previous} = v(xarray.s{$previous})
+        let fo_{$i} = v(xarray.f{$i})
+        let so_{$i} = v(xarray.s{$i})
+        let fn_{$i} = v(xarray.xt{$i}.fn1)
+        let sn_{$i} = v(xarray.xt{$i}.sn1)
+        let busa = v(xarray.oa{$i})
+        let busb = v(xarray.ob{$i})
+        wrdata nodes_{$range}_{$i}.dat trig busa busb fo_{$previous} so_{$previous} fn_{$i} sn_{$i} fo_{$i} so_{$i}
+      end
+      set previous = $i
+    end
+    alter vinj{$start} dc = 0
     destroy all
-    set previous = $i
+  end
+  foreach i 0 1 2 3 4 5 6 7
+    alter vtap{$i} dc = 0
   end
 end
 .endc
