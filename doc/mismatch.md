@@ -4,39 +4,19 @@ The Vernier unit is the difference between the slow and the fast stage delay of 
 
 ## Testbench
 
-The mismatch testbench (`benches/mismatch.sp`) contains tig_trigbuf, tig_bias, tig_array, tig_dac at code 0, a dither stage on each bus and an output buffer behind each dither stage, each buffer loaded by a dfrbp clock pin and 20 fF. Every pin is driven through 1 kohm, and the trigger has 50 ps edges through 200 ohm. Each range makes nine transient runs of one trigger each, and the sample's mismatch draw holds for all of them.
+The mismatch testbench (`benches/mismatch.sp`) contains tig_trigbuf, tig_bias, tig_array, tig_dac at code 0, a dither stage on each bus and an output buffer behind each dither stage, each buffer loaded by a dfrbp clock pin and 20 fF. Every pin is driven through 1 kohm, and the trigger has 50 ps edges through 200 ohm. Each range makes three transient runs of one trigger each, and the sample's mismatch draw holds for all of them.
 
 | Run | Injected at | Taps selected at | Measures |
 | --- | --- | --- | --- |
 | short | tile 0 | tile 0 | the parts of the shortest interval (k = 1, d = 0, code 0) |
-| tile t, for t = 0 to 7 | the tile before tile t | tile t | both line stages and both tap paths of tile t |
+| loop from tile 0 | tile 0 | every tile | both line stages and both tap paths of tiles 1 to 7 |
+| loop from tile 4 | tile 4 | every tile | both line stages and both tap paths of tile 0 |
 
-Only one tile's taps are selected in a run. A selected tap drives its bus through its own transmission gate, so with several taps selected the taps that have switched fight those that have not, and each tap path is then set by its place in the loop more than by its devices. The tap path is taken from the X1 node to the bus crossing, so it holds the tap's gate and the bus load.
-
-Each tile is injected from the tile before it, so that every stage is timed one stage after the injection with the same input edge. With a single injection at tile 0, each stage would be timed at a different distance from the injection, after a different number of edges had disturbed the line bias, and the stage that drives the already switched injection tile would see another load. Both effects are systematic and would enter the tile-to-tile figure. With mismatch off (the none group below), every tile-to-tile figure of this testbench reads zero.
-
-The short run lasts 2.5 ns. Each tile run ends one slow stage and 100 ps after the STOP bus edge of the short run. A sample takes about two and a half minutes of one core, so the 30-sample rows take about 75 core-minutes. The figures are defined in the TIG measurement library, section Mismatch runs.
+Every tap is selected in the loop runs. The taps meet in an OR tree, so selected taps do not fight, and each tile's tap path is read from its X1 node to its own tap output, ahead of the tree. The tree's per-tile input device is therefore not in the tap figure. Each stage is timed from its loop input, so tile t is timed t stages after the injection in the first loop run. The stage delay settles over the first stages after an injection, so part of the tile-to-tile figure is this systematic position error rather than mismatch; the locked figure, tile 4, is always the fifth stage and is not affected.
 
 ## Results
 
-The figures below come from the schematic at the typical corner, made with `signoff sim signoff/tig.toml mismatch --corner typ -j 2` (30 samples). Sigmas are taken over the samples, except that the tile-to-tile, line stage and tap offset sigmas are spreads within each sample, pooled as the root mean square over the samples.
-
-| Figure | Fine | Coarse |
-| --- | --- | --- |
-| sigma over mean of tile 4's stage difference (locked row, at most 0.15) | 0.266, missed | 0.096, met |
-| mean of tile 4's stage difference | 10.25 ps | 38.41 ps |
-| sigma of tile 4's stage difference | 2.73 ps | 3.67 ps |
-| sigma of the sample's mean stage difference | 2.28 ps | 3.19 ps |
-| tile-to-tile sigma of the stage difference | 1.10 ps | 1.31 ps |
-| fast line stage sigma | 0.78 ps | 0.78 ps |
-| slow line stage sigma | 0.82 ps | 1.09 ps |
-| tap offset sigma | 4.45 ps | 4.43 ps |
-| sigma of the tap parity | 3.28 ps | 3.28 ps |
-| shortest interval, sigma of the line part | 1.21 ps | 1.40 ps |
-| shortest interval, sigma of the tap part | 4.68 ps | 4.86 ps |
-| shortest interval, sigma of the output buffer part | 4.45 ps | 4.73 ps |
-
-The fine row is missed. The part common to every stage of a sample (2.28 ps, 0.22 of the unit) is twice the tile-to-tile part (1.10 ps, 0.11 of the unit), and the breakdown below places it in tig_bias. The tap offset is about ten times the 0.45 ps that the INL budget allows. Together with the output buffers, the parts of the shortest interval seen here come to about 6.6 ps in the fine range at typical, against the 2 ps for which the STOP offset was sized.
+RESULTS_PLACEHOLDER
 
 ## Breakdown by device group
 
@@ -46,13 +26,13 @@ The fine row is missed. The part common to every stage of a sample (2.28 ps, 0.2
 | --- | --- |
 | switches | the X1 input devices (both NMOS switches and the loop-input PMOS) and the X2 input devices of both lines |
 | starving | the X1 footers and X2 headers |
-| taps | the select complements, the inject gate and its hold device, the inject inputs of both X1 NORs, the tap NORs, tap inverters and A and B gates |
+| taps | the select complements, the inject gate and its hold device, the inject inputs of both X1 NORs, the tap sense gates and the OR trees of tig_array |
 | loads | the X1 holders, X2 footers and flush devices |
 | bias | every device of tig_bias |
 | all | every device |
 | none | no device |
 
-The results below come from the schematic at the typical corner, made with `make mismatch-breakdown` (8 samples, 2 for none). All values are in ps. Tile is the pooled tile-to-tile sigma of the stage difference, Mean the sigma of the sample's mean stage difference, Tile 4 the sigma of tile 4's stage difference and Tap the pooled tap offset sigma.
+The results below come from the schematic at the typical corner, made with `make mismatch-breakdown` (8 samples, 2 for none) on an earlier state of the netlists: the short tile with a NOR, two inverters and a transmission gate per tap onto a shared bus, and the first-cut tig_bias. The breakdown was not run again on the committed tap gates, OR trees and bias. All values are in ps. Tile is the pooled tile-to-tile sigma of the stage difference, Mean the sigma of the sample's mean stage difference, Tile 4 the sigma of tile 4's stage difference and Tap the pooled tap offset sigma.
 
 | Group | Samples | Tile, fine | Mean, fine | Tile 4, fine | Tap, fine | Tile, coarse | Mean, coarse | Tile 4, coarse | Tap, coarse |
 |---|---|---|---|---|---|---|---|---|---|
@@ -65,7 +45,3 @@ The results below come from the schematic at the typical corner, made with `make
 | none | 2 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 
 The bias mirror dominates the locked figure, because it moves every stage of a sample alike. The line switches dominate the tile-to-tile part with about 1.0 ps, the starving devices add about 0.4 ps in the fine range and 0.6 ps in the coarse range, and the tap and load devices stay at 0.1 ps or below. The tap offset comes almost entirely from the tap group. Note that each group draws its own mismatch, so 8 samples give each sigma to about 25 % and the groups do not add up exactly. The all group's sample-mean sigma of 3.60 ps, for example, comes from the first 8 of the 30 samples above, whose sigma is 2.28 ps.
-
-## Netlists of the recorded runs
-
-The runs recorded here used the committed tile, array, bias, DAC and output buffer netlists. The trigger bus was taken from tig_trigbuf one inverter earlier than committed, so that it rises on a trigger as the tile requires. Both buses were loaded by a five-port dither stage whose input devices are those of a line X1. Neither change reaches a line stage. The dither stage part of the shortest interval (short_vcd) depends on the dither stage design and is not recorded.

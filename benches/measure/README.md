@@ -54,7 +54,7 @@ A dither run fails when a ramp code or its fired trigger at k = 4 is missing, wh
 
 ## Mismatch runs
 
-The mismatch deck makes nine runs in each range T (fine or coarse), each with one trigger. Run t, for t = 0 to 7, injects at the tile before tile t (tile 7 for tile 0) and selects the taps of tile t alone, since two selected taps on one bus drive each other through their gates. It writes `nodes_T_t.dat` with the line outputs of both tiles (`fo_p`, `so_p`, `fo_t`, `so_t`), the X1 nodes of tile t (`fn_t`, `sn_t`) and the buses (`busa`, `busb`). The short run injects and taps at tile 0, as the shortest interval does (k = 1, d = 0, code 0), and writes `nodes_T_short.dat` with `fn_0`, `sn_0`, the buses, the dither stage outputs (`dla`, `dlb`) and the output pins (`start`, `stop`). Every file also holds `trig`.
+The mismatch deck makes three runs in each range T (fine or coarse), each with one trigger. Two loop runs select every tap and inject at tile 0 and at tile 4; from them the deck writes `nodes_T_t.dat` for each tile t, from the run in which tile t is timed from its loop input (the tile 4 run for tile 0). Each file holds the line outputs of tile t and of the tile before it (`fo_p`, `so_p`, `fo_t`, `so_t`), the X1 nodes of tile t (`fn_t`, `sn_t`), and tile t's own tap outputs ahead of the OR trees under the names `busa` and `busb`. The short run injects and taps at tile 0, as the shortest interval does (k = 1, d = 0, code 0), and writes `nodes_T_short.dat` with `fn_0`, `sn_0`, the buses, the dither stage outputs (`dla`, `dlb`) and the output pins (`start`, `stop`). Every file also holds `trig`.
 
 Each node gives its first crossing after the first rising crossing of `trig`, falling for the X1 nodes and rising for all others. In a tile run the X1 node must switch after the loop input and before the tile's output and its bus. In the short run each node of the START and STOP paths must switch after the one before it.
 
