@@ -19,33 +19,43 @@ Each line stage is a NOR (loop input and inject input) and an inverter, each sta
 
 ## Results
 
-Figures are from the schematic with estimated wire loads (the array is not drawn yet), at the typical corner (tt, 1.2 V, 27 C, iref 10 uA), from `signoff sim signoff/tig.toml BENCH --corner typ` unless the row says otherwise. No figure comes from an extracted layout or from the model, since neither exists yet.
+Every figure below is from the schematic with estimated wire loads (the array is not drawn yet), from one `bash .ci/run` in a fresh clone of this revision, which runs `signoff run signoff/tig.toml` and `signoff run signoff/tig_array.toml` (typ: tt, 1.2 V, 27 C; slow: ss, 1.08 V, -20 C; fast: ff, 1.32 V, 105 C; iref 10 uA). No figure comes from an extracted layout or from the model, since neither exists yet.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| unit_fine | 7 to 13 ps | 11.43 | 13.93 | 11.07 | missed at slow |
-| unit_coarse | 28 to 52 ps | 41.84 | 49.98 | 42.65 | met |
-| func_pairs | 0 | 0 | 4 | 0 | missed at slow |
-| func_inl_fine | 0.25 LSI | 0.054 | not measured | 0.050 | missed at slow |
-| func_inl_coarse | 0.25 LSI | 0.051 | not measured | 0.032 | missed at slow |
-| sweep_inl_fine (2 samples) | 0.25 LSI | 0.046, 0.245 | | | met |
-| sweep_inl_coarse (2 samples) | 0.25 LSI | 0.064, 0.078 | | | met |
-| sweep_pairs (2 samples) | 0 | 0, 2 | | | missed in sample 2 |
-| stage_mismatch_fine (30 samples) | 0.15 | 0.534 | | | missed, out of reach after three attempts |
-| stage_mismatch_coarse (30 samples) | 0.15 | 0.163 | | | missed |
-| dither_span_fine | 0.8 to 1.2 LSI | 1.02 | not measured | 1.30 | missed at slow and fast |
-| dither_span_coarse | 0.8 to 1.2 LSI | 1.03 | not measured | 1.30 | missed at slow and fast |
-| dither_monotonic_fine | at least 0 LSI | 0.038 | not measured | 0.058 | missed at slow |
-| dither_monotonic_coarse | at least 0 LSI | 0.039 | not measured | 0.065 | missed at slow |
-| range_settle_to_coarse | 200 ns | 138 | 128 | 157 | met |
-| range_settle_to_fine | 200 ns | 115 | 106 | 132 | met |
-| power_fine | 0.6 mW | 0.697 | | | missed, sequencer not included |
-| power_coarse | 0.6 mW | 0.676 | | | missed, sequencer not included |
-| jitter_fine (stretch) | 1 ps | 15.3 | 18.4 | 15.3 | missed, upper-bound estimate from .noise |
-| model_inl_*, model_unit_* | | | | | model not built |
-| logic_* | | | | | sequencer bench and flow not built |
+| unit_fine (ps) | 7 to 13 | 9.72 | 13.05 | 6.95 | missed at slow and fast |
+| unit_coarse (ps) | 28 to 52 | 37.3 | 48.8 | 26.9 | missed at fast |
+| func_pairs | 0 | 0 | 0 | 0 | met |
+| func_inl_fine (LSI) | 0.25 | 0.100 | 0.034 | 0.121 | met |
+| func_inl_coarse (LSI) | 0.25 | 0.070 | 0.034 | 0.086 | met |
+| sweep_inl_fine (LSI, 2 samples) | 0.25 | 0.235, 0.131 | | | met |
+| sweep_inl_coarse (LSI, 2 samples) | 0.25 | 0.088, 0.106 | | | met |
+| sweep_pairs (2 samples) | 0 | 0, 0 | | | met |
+| stage_mismatch_fine (sigma/mean, 30 samples) | 0.15 | 0.096 | | | met |
+| stage_mismatch_coarse (sigma/mean, 30 samples) | 0.15 | 0.030 | | | met |
+DITHERROWS| range_settle_to_coarse (ns) | 200 | 219 | 214 | 224 | missed |
+| range_settle_to_fine (ns) | 200 | 185 | 184 | 203 | missed at fast |
+| power_fine (mW) | 0.6 | 0.949 | | | missed, sequencer not included |
+| power_coarse (mW) | 0.6 | 0.914 | | | missed, sequencer not included |
+| jitter_fine (ps, stretch) | 1 | 0.67 | 0.84 | 0.57 | met, estimate from .noise |
+| array_unit_fine (ps, tig_array alone) | 7 to 13 | 9.74 | 13.02 | 6.98 | schematic only, missed at slow and fast |
+| model_*, logic_* | | | | | not built |
 
-Every figure above is from the schematic with estimated wire loads; none is from an extracted layout or from the model. The slow, fast, mismatch, dither, range, power and jitter figures come from one `signoff run signoff/tig.toml` on these netlists, before the stimulus timing of func and sweep was corrected so that the reset's two blank triggers are counted. The typical func and sweep figures come from `signoff sim signoff/tig.toml func --corner typ` and `signoff sim signoff/tig.toml sweep --corner typ` after that correction; the sweep run went on to 240 ns, and its figures were taken from the triggers before 234 ns, where the committed deck now ends. The jitter figure is the trip-point output noise of a line inverter divided by its edge slope, summed over the 30 transitions of a k = 8 interval; the inverter holds its full gain at the trip point, so the figure is an upper bound.
+Figures printed beside the rows by the same run (typ):
+
+| Figure | Fine | Coarse |
+|---|---|---|
+| tile 4 stage difference, mean over 30 samples (ps) | 10.99 | 41.02 |
+| tile-to-tile sigma of the stage difference, pooled (ps) | 1.22 | 1.66 |
+| sigma of the sample's mean stage difference (ps) | 0.42 | 0.60 |
+| fast and slow line stage sigma, pooled (ps) | 1.17, 1.46 | 1.17, 2.09 |
+| tap offset sigma, pooled (ps) | 0.93 | 1.56 |
+| tap parity, sigma over samples (ps) | 0.70 | 0.76 |
+| shortest interval parts, sigma (ps): line, tap, dither stages, output buffers | 1.35, 2.03, 3.29, 1.11 | 1.36, 2.19, 3.96, 1.11 |
+| shortest interval, func at typ, slow, fast (ps) | 40.7, 60.9, 29.8 | 61.5, 85.1, 44.7 |
+| shortest interval, sweep samples 1 and 2 (ps) | 44.6, 44.4 | 65.6, 58.0 |
+DITHERFIGS
+The tile-to-tile figures hold a systematic part as well as mismatch, because the mismatch bench times each tile at a different distance from the injection (doc/mismatch.md). The unit's spread over the corners comes from tig_bias: its long-channel mirrors lower the line current by 11 % at the slow corner and raise it by 9 % at the fast one, which adds to the stage's own spread, and the typical unit cannot be placed so that both corners fall inside the limits.
 
 The rows not met, and every part not built yet, stand in `signoff/pending`, which CI prints.
 
