@@ -105,21 +105,22 @@ make test     # what CI runs: measurement tests, sequencer tests, synthesis chec
 
 ## Bench CPU time
 
-CPU time of one run of each bench on this machine, from the full sign-off run (one ngspice thread a run):
+Wall time of one run of each bench in the run that made the results above, on 8 cores that were also running other simulations, so the figures are upper bounds (one ngspice thread a run):
 
-| Bench | Runs in CI | CPU time of one run |
+| Bench | Runs in CI | Time of one run |
 |---|---|---|
-| func (fine and coarse core in one run, 165 ns) | typ, slow, fast | about 16 min |
-| sweep (fine and coarse core, 234 ns) | typ, 2 samples | about 30 min |
-| dither (two transients of 110 ns) | typ, slow, fast | about 10 min |
-| mismatch (two transients of 4.5 ns) | typ, 30 samples | about 20 s |
-| range (two transients of 260 ns) | typ, slow, fast | about 1 min |
-| power (255 ns at a 50 ps step) | typ | about 7 min |
-| jitter (.dc, .noise, short transient) | typ, slow, fast | about 20 s |
+| func (fine and coarse core in one run, 165 ns) | typ, slow, fast | about 25 min |
+| sweep (fine and coarse core, 188 ns at 250 MHz) | typ, 2 samples | about 30 min |
+| dither (two transients of 110 ns) | typ, slow, fast | CPUDITHER |
+| mismatch (three transients a range) | typ, 30 samples | about 2 to 3 min |
+| range (two transients of 260 ns) | typ, slow, fast | about 2 min |
+| power (255 ns at a 50 ps step) | typ | about 8 min |
+| jitter (.dc, .noise, short transient) | typ, slow, fast | under 1 min |
+| array (tig_array alone, 10 ns) | typ, slow, fast | about 20 s |
+| planted DAC fault (dither again) | typ, slow, fast | as dither |
 | floor | outside CI | about 1 min |
-| planted DAC fault (dither again) | typ, slow, fast | about 10 min |
 
-The whole `signoff run` took about 45 minutes of wall time on 8 cores, above the 30-minute aim; this is listed in signoff/pending.
+The whole CI run took more than an hour of wall time, above the 30-minute aim; this is listed in signoff/pending.
 
 ## Documents
 

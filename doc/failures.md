@@ -81,3 +81,11 @@ The first short tile tapped each line through a NOR, two inverters and a transmi
 ## Jitter over the stretch row
 
 The jitter estimate from .noise reads 1.26 ps at typ against the 1 ps stretch row. The devices alone give 0.65 ps; the rest is the noise of the bias lines, which is slow, shared by every tile of a line, and so adds in amplitude along the line. Filtering the bias lines in tig_bias would remove most of it; it is not built yet.
+
+## Unit outside its limits at the slow and fast corners
+
+The whole core reads a fine unit of 9.72 ps at typ, 13.05 ps at the slow corner and 6.95 ps at the fast one, and a coarse unit of 26.9 ps at the fast corner (func bench). The stage itself moves the unit by about +13 % and -16 % between the corners at a fixed line current. tig_bias takes its line biases from long-channel diodes (PMOS at L = 10 µm, NMOS stacks of 2 µm devices), chosen so that the current ratio of the two lines matches to 0.4 ps of the unit's sample mean; but a starving device at L = 0.35 or 0.7 µm does not mirror a long-channel diode alike at every corner, and the line current falls by 11 % at the slow corner and rises by 9 % at the fast one (operating point of tig_bias with sense copies of the starving devices). Both effects widen the unit in the same direction, to a spread of 1.88 from fast to slow against the 1.86 that the limits allow. Not fixed yet: the bias must hold the line current over the corners without losing the ratio's matching.
+
+## Mismatch bench too long for CI
+
+Timing each tile in a run of its own, injected from the tile before it, took nine transients a range and about 2.5 minutes of one core a sample, so the 30-sample rows alone needed about 75 core-minutes. With the OR trees every tap can be selected at once, so the bench now times every tile in two loop runs a range, reading each tile's tap path at its own tap output. The cost is a systematic part in the tile-to-tile figures, because each tile is timed at a different distance from the injection.
