@@ -15,13 +15,13 @@ The kit's PSP model gives wrong currents for a single finger wider than about 20
 
 A threshold error of a switch device moves its crossing by σVt divided by the slope of its input, and that input is the previous starved edge, about I/C. The switch area is therefore traded against the node capacitance and the line current. Doubling the switch area at constant current only helps until the switch gate dominates the node, and raising the current shortens the current-controlled part of the stage, which brings the stage closer to its floor.
 
-The starving devices run at about 0.34 V of overdrive at typical (gate 0.65 V on the NMOS footers and 0.75 V below the supply on the PMOS headers, against linear thresholds of 0.31 and 0.40 V at these lengths). A smaller W/L at the same area and current (footer 8.6u/1u, header 15u/0.57u) raised the floor from 86 to 106 ps, widened the unit's spread over the corners from 1.25 to 1.5 and raised the stage-difference sigma, so the starving devices were left at this overdrive.
+The starving devices run at about 0.34 V of overdrive at typical (gate 0.65 V on the NMOS footers and 0.75 V below the supply on the PMOS headers, against linear thresholds of 0.31 and 0.40 V at these lengths). On a ten-tile sizing chain with ideal bias diodes (a run outside the committed benches), a smaller W/L at the same area and current (footer 8.6u/1u, header 15u/0.57u) raised the floor from 86 to 106 ps, widened the unit's spread over the corners from 1.25 to 1.5 and raised the stage-difference sigma, so the starving devices were left at this overdrive.
 
 ## Taps
 
 Each line is tapped at its X1 output. The tap gate of a line is a PMOS sensing the falling X1 edge, in series with a select PMOS, with two NMOS pull-downs on its output: one on the select complement, which holds the output low in every tile that is not selected, and one on the flush. No device opposes the sensing PMOS while it turns on, so its output rises as soon as the X1 node has fallen by one PMOS threshold, and the kit's PMOS threshold mismatch is about half that of an NMOS of the same area. Only the selected tile's tap switches.
 
-The eight tap outputs of each line are combined in tig_array by a static OR tree, two four-input NORs and a two-input NAND, whose output is the START bus (fast line) or the STOP bus (slow line). Each tile's tap output drives one NMOS gate and its wire, so the per-tile part of the tap path has only light loads and fast edges, and the heavy bus and the dither stage input are driven by devices that every tile shares. The earlier path, two inverters and a transmission gate per tile onto a shared bus, took about 270 ps from the X1 node to the bus, and the drive mismatch of the per-tile inverters and gates over that slow edge gave a tap offset sigma of 3.5 ps at typ and 4.7 ps at the slow corner. A tap at tile 0 to 3 passes the first NOR and one at tile 4 to 7 the second, so the NORs' offset is common to half of the taps; the four tap positions of one length k over d are tiles k − 1, k + 1, k + 3 and k + 5, two in each half, so that offset cancels in the mean over d.
+The eight tap outputs of each line are combined in tig_array by a static OR tree, two four-input NORs and a two-input NAND, whose output is the START bus (fast line) or the STOP bus (slow line). Each tile's tap output drives one NMOS gate and its wire, so the per-tile part of the tap path has only light loads and fast edges, and the heavy bus and the dither stage input are driven by devices that every tile shares. The earlier path, two inverters and a transmission gate per tile onto a shared bus, took about 270 ps from the X1 node to the bus, and the drive mismatch of the per-tile inverters and gates over that slow edge gave a tap offset sigma of 3.5 ps at typ and 4.7 ps at the slow corner on the sizing chain; the mismatch bench now reads 0.93 ps (fine, typ, 30 samples). A tap at tile 0 to 3 passes the first NOR and one at tile 4 to 7 the second, so the NORs' offset is common to half of the taps; the four tap positions of one length k over d are tiles k − 1, k + 1, k + 3 and k + 5, two in each half, so that offset cancels in the mean over d.
 
 An interval of length k holds k X1 transitions and k − 1 X2 transitions of each line. The unit, the difference (T8 − T1)/7, is unchanged; every interval is shorter by the last X2 transition difference, which the fixed STOP offset covers.
 
