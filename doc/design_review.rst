@@ -177,3 +177,38 @@ After the first circuits, the plan's tile was revised to a short stage, and a re
      - minor
      - Open: within the 30 % row.
      - ``benches/func.sp``, figures ``func.unit_*_ps`` at every corner.
+   * - U1
+     - The revised tap offset sigma is 1.2 to 1.3 ps at the slow corner against 0.45 ps; its per-tile part alone takes the INL budget to about 0.29 LSI.
+     - serious
+     - Open. The mismatch bench reads 0.93 ps (fine) and 1.56 ps (coarse) at typ; the slow corner is not run with mismatch. A per-tile target of 0.7 ps and a tree without a per-tile input device are proposed and not built.
+     - ``benches/mismatch.sp``, figures ``mismatch.tap_sigma_*_ps``; ``benches/sweep.sp``, figures ``sweep.inl_*_lsi``; listed in signoff/pending (tap_offset).
+   * - U2
+     - Tap power at 200 MHz, with the sense gates' share of the flush charge, is 0.23 to 0.28 mW against the 0.06 mW the budget gives it.
+     - serious
+     - Open. The power bench reads 0.95 mW (fine) without the sequencer; no breakdown by block has been run.
+     - ``benches/power.sp``; listed in signoff/pending (power_fine, power_coarse).
+   * - U3
+     - The tree's per-tile NOR input device gives 0.9 to 1.2 ps of tap offset and does not cancel over d.
+     - moderate
+     - Open. The tile note's claim covers only the shared devices of the tree.
+     - A breakdown with the tree's input devices as a group of their own is not built.
+   * - U4
+     - The sense gate adds 16 to 21 fF to each X1 node and halves its slope where the tap senses.
+     - moderate
+     - Counted: the floor, unit and power figures are taken with the sense gates in place.
+     - ``benches/floor.sp``, ``benches/func.sp``, ``benches/power.sp``.
+   * - U5
+     - The tap path's return after the window closes is not budgeted, and its flush device fights an unstarved PMOS pair.
+     - moderate
+     - Open; func counts no bad pair at 55 % duty at any corner.
+     - ``benches/func.sp`` at 55 % duty, figure ``func.bad_pairs``.
+   * - U6
+     - A tile selected before its X1 node is flushed fires a bus pulse while the window is closed.
+     - minor
+     - Open; the output enable keeps it off the pins.
+     - ``benches/func.sp``, figure ``func.bad_pairs``.
+   * - U7
+     - The tap delay depends on the X1 slope, so the shortest interval in coarse at the fast corner falls under 0.4 unit with a 12 ps offset.
+     - minor
+     - The STOP offset is larger than 12 ps: func reads a shortest interval of 29.8 ps (fine) and 44.7 ps (coarse) at the fast corner.
+     - ``benches/func.sp``, figures ``func.shortest_*_ps``.
