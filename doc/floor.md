@@ -6,28 +6,27 @@ The chains are open rather than closed into a loop. With the starving gates at t
 
 ## Results
 
-All figures are from the schematic. They were made with these commands, outside CI:
+All figures are from the schematic, with the committed tile, trigger buffer and bias. They were made with these commands, outside CI:
 
 ```
 signoff sim signoff/tig.toml floor --corner typ
-signoff sim signoff/tig.toml floor --corner slow
+signoff sim signoff/tig.toml floor --corner slow --out build/floor_slow
 ```
 
 | Figure | typ | slow |
 |---|---|---|
-| floor, starving gates at the rails (ps) | 86.0 | 113.4 |
-| fast stage at 10 uA over the floor | 1.44 | 1.40 |
+| floor, starving gates at the rails (ps) | 90.7 | 123.2 |
+| fast stage at 10 uA over the floor | 1.31 | 1.28 |
 
 | iref | fast stage, typ (ps) | slow stage, typ (ps) | unit, typ (ps) | fast stage, slow (ps) | slow stage, slow (ps) | unit, slow (ps) |
 |---|---|---|---|---|---|---|
-| 0.25 x | 225.4 | 256.5 | 31.1 | 295.1 | 336.6 | 41.6 |
-| 0.5 x | 160.4 | 178.6 | 18.2 | 205.1 | 228.2 | 23.0 |
-| 1 x (10 uA) | 123.8 | 133.2 | 9.4 | 158.2 | 169.6 | 11.4 |
-| 2 x | 104.5 | 109.4 | 4.9 | 134.0 | 139.8 | 5.8 |
-| 4 x | 95.4 | 97.2 | 1.8 | 125.7 | 127.5 | 1.8 |
+| 0.25 x | 225.8 | 272.8 | 47.1 | 304.2 | 376.0 | 71.8 |
+| 0.5 x | 152.9 | 176.5 | 23.6 | 201.4 | 234.8 | 33.5 |
+| 1 x (10 uA) | 118.7 | 128.5 | 9.8 | 157.1 | 170.2 | 13.0 |
+| 2 x | 103.3 | 107.5 | 4.2 | 140.0 | 144.2 | 4.2 |
 
-The floor figures do not depend on the bias. The biased figures were taken with the `tig_bias` that was sized for the previous tile, so they must be run again once the bias is sized for this tile's line currents. Both lines have the same floor, and it cancels in the unit.
+Both lines have the same floor, and it cancels in the unit.
 
 ## What follows for the line currents
 
-With this bias the fast line runs at 1.44 times its floor at the typical corner and 1.40 times at the slow corner, so the current still sets the stage there. Between 1 and 4 times iref the stage falls by only 28 ps at typical, against 102 ps between 0.25 and 1 times, so a higher line current buys little speed for its power.
+The fast line runs at 1.31 times its floor at the typical corner and 1.28 times at the slow corner, just under the 1.3 times the plan asks for at the slow corner; the current still sets most of the stage there. Between 1 and 2 times iref the fast stage falls by only 15 ps at typical, against 107 ps between 0.25 and 1 times, so a higher line current buys little speed for its power.
