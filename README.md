@@ -19,7 +19,7 @@ Each line stage is a NOR (loop input and inject input) and an inverter, each sta
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (the array is not drawn yet), from one `bash .ci/run` in a fresh clone of this revision, which runs `signoff run signoff/tig.toml` and `signoff run signoff/tig_array.toml` (typ: tt, 1.2 V, 27 C; slow: ss, 1.08 V, -20 C; fast: ff, 1.32 V, 105 C; iref 10 uA). No figure comes from an extracted layout or from the model, since neither exists yet.
+Every figure below is from the schematic with estimated wire loads (the array is not drawn yet), at typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 105 C), iref 10 uA. The func, sweep, mismatch, range, power and jitter figures come from one `bash .ci/run` in a fresh clone of this revision, which was stopped by hand before its dither bench and the planted DAC fault had finished. The fine dither figures come from that run's fine transients; the coarse dither figures come from `signoff sim signoff/tig.toml dither` at each corner on a copy of the bench that runs its coarse half alone. The array row comes from `signoff run signoff/tig_array.toml`, and the mismatch sigma over mean is computed from the 30 samples' printed figures. No figure comes from an extracted layout or from the model, since neither exists yet.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -33,7 +33,11 @@ Every figure below is from the schematic with estimated wire loads (the array is
 | sweep_pairs (2 samples) | 0 | 0, 0 | | | met |
 | stage_mismatch_fine (sigma/mean, 30 samples) | 0.15 | 0.096 | | | met |
 | stage_mismatch_coarse (sigma/mean, 30 samples) | 0.15 | 0.030 | | | met |
-DITHERROWS| range_settle_to_coarse (ns) | 200 | 219 | 214 | 224 | missed |
+| dither_span_fine (LSI) | 0.8 to 1.2 | 0.851 | 0.790 | 1.025 | missed at slow |
+| dither_span_coarse (LSI) | 0.8 to 1.2 | DSCT | DSCS | DSCF | DSCSTAT |
+| dither_monotonic_fine (LSI) | at least 0 | 0.015 | 0.014 | 0.036 | met |
+| dither_monotonic_coarse (LSI) | at least 0 | DMCT | DMCS | DMCF | DMCSTAT |
+| range_settle_to_coarse (ns) | 200 | 219 | 214 | 224 | missed |
 | range_settle_to_fine (ns) | 200 | 185 | 184 | 203 | missed at fast |
 | power_fine (mW) | 0.6 | 0.949 | | | missed, sequencer not included |
 | power_coarse (mW) | 0.6 | 0.914 | | | missed, sequencer not included |
@@ -54,7 +58,9 @@ Figures printed beside the rows by the same run (typ):
 | shortest interval parts, sigma (ps): line, tap, dither stages, output buffers | 1.35, 2.03, 3.29, 1.11 | 1.36, 2.19, 3.96, 1.11 |
 | shortest interval, func at typ, slow, fast (ps) | 40.7, 60.9, 29.8 | 61.5, 85.1, 44.7 |
 | shortest interval, sweep samples 1 and 2 (ps) | 44.6, 44.4 | 65.6, 58.0 |
-DITHERFIGS
+| dither curve, fine, typ, slow, fast (LSI) | 0.038, 0.036, 0.028 | DCURVE |
+| first-trigger error after a 1-code and an 8-code step, fine, typ (LSI) | -0.005, 0.037 | DSTEP |
+
 The tile-to-tile figures hold a systematic part as well as mismatch, because the mismatch bench times each tile at a different distance from the injection (doc/mismatch.md). The unit's spread over the corners comes from tig_bias: its long-channel mirrors lower the line current by 11 % at the slow corner and raise it by 9 % at the fast one, which adds to the stage's own spread, and the typical unit cannot be placed so that both corners fall inside the limits.
 
 The rows not met, and every part not built yet, stand in `signoff/pending`, which CI prints.
@@ -111,7 +117,7 @@ Wall time of one run of each bench in the run that made the results above, on 8 
 |---|---|---|
 | func (fine and coarse core in one run, 165 ns) | typ, slow, fast | about 25 min |
 | sweep (fine and coarse core, 188 ns at 250 MHz) | typ, 2 samples | about 30 min |
-| dither (two transients of 110 ns) | typ, slow, fast | CPUDITHER |
+| dither (two transients of 110 ns) | typ, slow, fast | about 25 min a transient |
 | mismatch (three transients a range) | typ, 30 samples | about 2 to 3 min |
 | range (two transients of 260 ns) | typ, slow, fast | about 2 min |
 | power (255 ns at a 50 ps step) | typ | about 8 min |
