@@ -34,9 +34,9 @@ Every figure below is from the schematic with estimated wire loads (the array is
 | stage_mismatch_fine (sigma/mean, 30 samples) | 0.15 | 0.096 | | | met |
 | stage_mismatch_coarse (sigma/mean, 30 samples) | 0.15 | 0.030 | | | met |
 | dither_span_fine (LSI) | 0.8 to 1.2 | 0.851 | 0.790 | 1.025 | missed at slow |
-| dither_span_coarse (LSI) | 0.8 to 1.2 | DSCT | DSCS | DSCF | DSCSTAT |
+| dither_span_coarse (LSI) | 0.8 to 1.2 | 0.756 | not finished | 0.919 | missed at typ |
 | dither_monotonic_fine (LSI) | at least 0 | 0.015 | 0.014 | 0.036 | met |
-| dither_monotonic_coarse (LSI) | at least 0 | DMCT | DMCS | DMCF | DMCSTAT |
+| dither_monotonic_coarse (LSI) | at least 0 | 0.013 | not finished | 0.008 | met where measured |
 | range_settle_to_coarse (ns) | 200 | 219 | 214 | 224 | missed |
 | range_settle_to_fine (ns) | 200 | 185 | 184 | 203 | missed at fast |
 | power_fine (mW) | 0.6 | 0.949 | | | missed, sequencer not included |
@@ -58,8 +58,8 @@ Figures printed beside the rows by the same run (typ):
 | shortest interval parts, sigma (ps): line, tap, dither stages, output buffers | 1.35, 2.03, 3.29, 1.11 | 1.36, 2.19, 3.96, 1.11 |
 | shortest interval, func at typ, slow, fast (ps) | 40.7, 60.9, 29.8 | 61.5, 85.1, 44.7 |
 | shortest interval, sweep samples 1 and 2 (ps) | 44.6, 44.4 | 65.6, 58.0 |
-| dither curve, fine, typ, slow, fast (LSI) | 0.038, 0.036, 0.028 | DCURVE |
-| first-trigger error after a 1-code and an 8-code step, fine, typ (LSI) | -0.005, 0.037 | DSTEP |
+| dither curve, typ, slow, fast (LSI) | 0.038, 0.036, 0.028 | 0.034, not finished, 0.049 |
+| first-trigger error after a 1-code and an 8-code step, fine, typ (LSI) | -0.005, 0.037 | -0.006, 0.041 (coarse, typ) |
 
 The tile-to-tile figures hold a systematic part as well as mismatch, because the mismatch bench times each tile at a different distance from the injection (doc/mismatch.md). The unit's spread over the corners comes from tig_bias: its long-channel mirrors lower the line current by 11 % at the slow corner and raise it by 9 % at the fast one, which adds to the stage's own spread, and the typical unit cannot be placed so that both corners fall inside the limits.
 
