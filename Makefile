@@ -50,5 +50,13 @@ BREAKDOWN_SAMPLES ?= 8
 mismatch-breakdown:
 	tclsh benches/breakdown.tcl --samples $(BREAKDOWN_SAMPLES)
 
+# supply power of each block of the fine core at typ, outside CI
+.PHONY: power-breakdown
+power-breakdown: cosim
+	mkdir -p build
+	cp signoff/tig.toml build/power_breakdown.toml
+	printf '\n[[bench]]\nname = "power_breakdown"\ndeck = "benches/power_breakdown.sp"\n' >> build/power_breakdown.toml
+	signoff sim build/power_breakdown.toml power_breakdown --corner typ
+
 clean:
 	rm -rf build

@@ -37,8 +37,8 @@ xbias vdd 0 iref coarse vbnf vbpf vbns vbps vdacf vdacs tig_bias
 xarray vdd 0 tb fl flb vbnf vbpf vbns vbps busa busb inj0 0 0 0 0 0 0 0 tap0 0 0 0 0 0 0 tap7 tap0 0 0 0 0 0 0 tap7 tig_array
 
 * the dither stages as the bus loads, each at its own replica end
-xvcda vdd 0 busa dla vdacf tig_vcd
-xvcdb vdd 0 busb dlb vdacs tig_vcd
+xvcda vdd 0 busa dla vdacf coarse tig_vcd
+xvcdb vdd 0 busb dlb vdacs coarse tig_vcd
 cdla dla 0 5f
 cdlb dlb 0 5f
 

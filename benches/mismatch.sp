@@ -60,8 +60,9 @@ xarray vdd 0 tb fl flb vbnf vbpf vbns vbps busa busb inj0 inj1 inj2 inj3 inj4 in
 xdac vdd 0 vdacf vdacs low low low low vdstop vdstart tig_dac
 
 * dither stages and output buffers as in tig_core, each output on a tdc clock pin and 20 fF
-xvcda vdd 0 busa dla vdstart tig_vcd
-xvcdb vdd 0 busb dlb vdstop tig_vcd
+xvcda vdd 0 busa dla vdstart coarse tig_vcd
+xvcdb vdd 0 busb dlb vdstop coarse tig_vcd
+xmoff 0 dlb 0 0 sg13_lv_nmos w=3u l=0.6u
 cdla dla 0 5f
 cdlb dlb 0 5f
 xouta vdd 0 dla en start tig_outbuf

@@ -20,8 +20,8 @@ xtrig vdd 0 trig fire vbnf vbpf tb fl flb en win tig_trigbuf
 xbias vdd 0 iref coarse vbnf vbpf vbns vbps vdacf vdacs tig_bias
 xarray vdd 0 tb fl flb vbnf vbpf vbns vbps busa busb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 tig_array
 xdac vdd 0 vdacf vdacs code code code code vdstop vdstart tig_dac
-xvcda vdd 0 busa dla vdstart tig_vcd
-xvcdb vdd 0 busb dlb vdstop tig_vcd_stop
+xvcda vdd 0 busa dla vdstart coarse tig_vcd
+xvcdb vdd 0 busb dlb vdstop coarse tig_vcd
 
 * sense copies of each line's footer and header, drains held at vdd/2
 * they carry no mismatch of their own, so a sample's ratio is that of the bias

@@ -2,87 +2,196 @@
 
 .subckt tig_bias vdd vss iref coarse vbnf vbpf vbns vbps vdacf vdacs
 
-* reference, five units at 2 uA
-* every nmos mirror unit is 4u/20u: the long channel keeps the kit's 2 nm length error
-* and the output conductance small, and the area sets the line current ratio
-xmr1 iref iref vss vss sg13_lv_nmos w=4u l=20u
-xmr2 iref iref vss vss sg13_lv_nmos w=4u l=20u
-xmr3 iref iref vss vss sg13_lv_nmos w=4u l=20u
-xmr4 iref iref vss vss sg13_lv_nmos w=4u l=20u
-xmr5 iref iref vss vss sg13_lv_nmos w=4u l=20u
-
-* fast line, six units
-xmf1 vbpf iref vss vss sg13_lv_nmos w=4u l=20u
-xmf2 vbpf iref vss vss sg13_lv_nmos w=4u l=20u
-xmf3 vbpf iref vss vss sg13_lv_nmos w=4u l=20u
-xmf4 vbpf iref vss vss sg13_lv_nmos w=4u l=20u
-xmf5 vbpf iref vss vss sg13_lv_nmos w=4u l=20u
-xmf6 vbpf iref vss vss sg13_lv_nmos w=4u l=20u
-
-* slow line, four base fingers and two more in the fine range
-xms1 vbps iref vss vss sg13_lv_nmos w=3.07u l=20u
-xms2 vbps iref vss vss sg13_lv_nmos w=3.07u l=20u
-xms3 vbps iref vss vss sg13_lv_nmos w=3.07u l=20u
-xms4 vbps iref vss vss sg13_lv_nmos w=3.07u l=20u
-xmsx1 sx iref vss vss sg13_lv_nmos w=3.455u l=20u
-xmsx2 sx iref vss vss sg13_lv_nmos w=3.455u l=20u
-xmsw vbps fine sx vss sg13_lv_nmos w=2u l=0.13u
+* reference, ten units at 1 uA
+* every mirror unit is 4u/10u, nmos or pmos, and a ratio is a count of units, so that
+* the width and length errors of a unit cancel in it
+* fast line 12 units, slow line 9 in the fine range and 5 in the coarse range
+xmr1 iref iref vss vss sg13_lv_nmos w=4u l=10u
+xmr2 iref iref vss vss sg13_lv_nmos w=4u l=10u
+xmr3 iref iref vss vss sg13_lv_nmos w=4u l=10u
+xmr4 iref iref vss vss sg13_lv_nmos w=4u l=10u
+xmr5 iref iref vss vss sg13_lv_nmos w=4u l=10u
+xmr6 iref iref vss vss sg13_lv_nmos w=4u l=10u
+xmr7 iref iref vss vss sg13_lv_nmos w=4u l=10u
+xmr8 iref iref vss vss sg13_lv_nmos w=4u l=10u
+xmr9 iref iref vss vss sg13_lv_nmos w=4u l=10u
+xmr10 iref iref vss vss sg13_lv_nmos w=4u l=10u
 
 * range select
 xmrn fine coarse vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmrp fine coarse vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
-* header diodes, 8.3u/10u pairs
-xdpf1 vbpf vbpf vdd vdd sg13_lv_pmos w=8.3u l=10u
-xdpf2 vbpf vbpf vdd vdd sg13_lv_pmos w=8.3u l=10u
-xdps1 vbps vbps vdd vdd sg13_lv_pmos w=8.3u l=10u
-xdps2 vbps vbps vdd vdd sg13_lv_pmos w=8.3u l=10u
+* header side, nmos units into the header diodes of the fast and slow lines
+xmf1 vbpf iref vss vss sg13_lv_nmos w=4u l=10u
+xmf2 vbpf iref vss vss sg13_lv_nmos w=4u l=10u
+xmf3 vbpf iref vss vss sg13_lv_nmos w=4u l=10u
+xmf4 vbpf iref vss vss sg13_lv_nmos w=4u l=10u
+xmf5 vbpf iref vss vss sg13_lv_nmos w=4u l=10u
+xmf6 vbpf iref vss vss sg13_lv_nmos w=4u l=10u
+xmf7 vbpf iref vss vss sg13_lv_nmos w=4u l=10u
+xmf8 vbpf iref vss vss sg13_lv_nmos w=4u l=10u
+xmf9 vbpf iref vss vss sg13_lv_nmos w=4u l=10u
+xmf10 vbpf iref vss vss sg13_lv_nmos w=4u l=10u
+xmf11 vbpf iref vss vss sg13_lv_nmos w=4u l=10u
+xmf12 vbpf iref vss vss sg13_lv_nmos w=4u l=10u
+xms1 vbps iref vss vss sg13_lv_nmos w=4u l=10u
+xms2 vbps iref vss vss sg13_lv_nmos w=4u l=10u
+xms3 vbps iref vss vss sg13_lv_nmos w=4u l=10u
+xms4 vbps iref vss vss sg13_lv_nmos w=4u l=10u
+xms5 vbps iref vss vss sg13_lv_nmos w=4u l=10u
+xmsx1 sx iref vss vss sg13_lv_nmos w=4u l=10u
+xmsx2 sx iref vss vss sg13_lv_nmos w=4u l=10u
+xmsx3 sx iref vss vss sg13_lv_nmos w=4u l=10u
+xmsx4 sx iref vss vss sg13_lv_nmos w=4u l=10u
+* in the coarse range four units are steered into a dump diode, not switched off,
+* so their drains stay put and do not kick the reference node that every line shares
+xmsw vbps fine sx vss sg13_lv_nmos w=2u l=0.13u
+xmsd pdump coarse sx vss sg13_lv_nmos w=2u l=0.13u
+xpdump pdump pdump vdd vdd sg13_lv_pmos w=4u l=1u
 
-* footer branch mirrors
-xmpf1 vbnf vbpf vdd vdd sg13_lv_pmos w=8.3u l=10u
-xmpf2 vbnf vbpf vdd vdd sg13_lv_pmos w=8.3u l=10u
-xmps1 vbns vbps vdd vdd sg13_lv_pmos w=8.3u l=10u
-xmps2 vbns vbps vdd vdd sg13_lv_pmos w=8.3u l=10u
+* header diodes, sixteen 0.35u devices in series
+* the tile headers are 0.35u long, and a stack of the same device follows their
+* threshold and length error over the corners where a long diode does not
+xdpf1 vbpf vbpf hf1 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdpf2 hf1 vbpf hf2 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdpf3 hf2 vbpf hf3 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdpf4 hf3 vbpf hf4 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdpf5 hf4 vbpf hf5 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdpf6 hf5 vbpf hf6 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdpf7 hf6 vbpf hf7 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdpf8 hf7 vbpf hf8 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdpf9 hf8 vbpf hf9 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdpf10 hf9 vbpf hf10 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdpf11 hf10 vbpf hf11 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdpf12 hf11 vbpf hf12 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdpf13 hf12 vbpf hf13 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdpf14 hf13 vbpf hf14 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdpf15 hf14 vbpf hf15 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdpf16 hf15 vbpf vdd vdd sg13_lv_pmos w=11.2u l=0.35u
+xdps1 vbps vbps hs1 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdps2 hs1 vbps hs2 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdps3 hs2 vbps hs3 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdps4 hs3 vbps hs4 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdps5 hs4 vbps hs5 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdps6 hs5 vbps hs6 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdps7 hs6 vbps hs7 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdps8 hs7 vbps hs8 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdps9 hs8 vbps hs9 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdps10 hs9 vbps hs10 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdps11 hs10 vbps hs11 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdps12 hs11 vbps hs12 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdps13 hs12 vbps hs13 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdps14 hs13 vbps hs14 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdps15 hs14 vbps hs15 vdd sg13_lv_pmos w=11.2u l=0.35u
+xdps16 hs15 vbps vdd vdd sg13_lv_pmos w=11.2u l=0.35u
 
-* footer diodes, four 2u devices in series
-* a stack of short devices keeps the footer's threshold, so the line ratio holds over
-* the corners, and a single 2u device in tig_vcd follows it
-xdnf1 vbnf vbnf nf1 vss sg13_lv_nmos w=3.65u l=2u
-xdnf2 nf1 vbnf nf2 vss sg13_lv_nmos w=3.65u l=2u
-xdnf3 nf2 vbnf nf3 vss sg13_lv_nmos w=3.65u l=2u
-xdnf4 nf3 vbnf vss vss sg13_lv_nmos w=3.65u l=2u
-xdns1 vbns vbns ns1 vss sg13_lv_nmos w=3.65u l=2u
-xdns2 ns1 vbns ns2 vss sg13_lv_nmos w=3.65u l=2u
-xdns3 ns2 vbns ns3 vss sg13_lv_nmos w=3.65u l=2u
-xdns4 ns3 vbns vss vss sg13_lv_nmos w=3.65u l=2u
+* footer side, in parallel with the header side so that each bias line settles
+* through one diode only
+xmq1 pref iref vss vss sg13_lv_nmos w=4u l=10u
+xmq2 pref iref vss vss sg13_lv_nmos w=4u l=10u
+xpr1 pref pref vdd vdd sg13_lv_pmos w=4u l=10u
+xpr2 pref pref vdd vdd sg13_lv_pmos w=4u l=10u
+xpf1 vbnf pref vdd vdd sg13_lv_pmos w=4u l=10u
+xpf2 vbnf pref vdd vdd sg13_lv_pmos w=4u l=10u
+xpf3 vbnf pref vdd vdd sg13_lv_pmos w=4u l=10u
+xpf4 vbnf pref vdd vdd sg13_lv_pmos w=4u l=10u
+xpf5 vbnf pref vdd vdd sg13_lv_pmos w=4u l=10u
+xpf6 vbnf pref vdd vdd sg13_lv_pmos w=4u l=10u
+xpf7 vbnf pref vdd vdd sg13_lv_pmos w=4u l=10u
+xpf8 vbnf pref vdd vdd sg13_lv_pmos w=4u l=10u
+xpf9 vbnf pref vdd vdd sg13_lv_pmos w=4u l=10u
+xpf10 vbnf pref vdd vdd sg13_lv_pmos w=4u l=10u
+xpf11 vbnf pref vdd vdd sg13_lv_pmos w=4u l=10u
+xpf12 vbnf pref vdd vdd sg13_lv_pmos w=4u l=10u
+xps1 vbns pref vdd vdd sg13_lv_pmos w=4u l=10u
+xps2 vbns pref vdd vdd sg13_lv_pmos w=4u l=10u
+xps3 vbns pref vdd vdd sg13_lv_pmos w=4u l=10u
+xps4 vbns pref vdd vdd sg13_lv_pmos w=4u l=10u
+xps5 vbns pref vdd vdd sg13_lv_pmos w=4u l=10u
+xpsx1 px pref vdd vdd sg13_lv_pmos w=4u l=10u
+xpsx2 px pref vdd vdd sg13_lv_pmos w=4u l=10u
+xpsx3 px pref vdd vdd sg13_lv_pmos w=4u l=10u
+xpsx4 px pref vdd vdd sg13_lv_pmos w=4u l=10u
+xpswn vbns fine px vss sg13_lv_nmos w=2u l=0.13u
+xpswp vbns coarse px vdd sg13_lv_pmos w=2u l=0.13u
+xpsdn ndump coarse px vss sg13_lv_nmos w=2u l=0.13u
+xpsdp ndump fine px vdd sg13_lv_pmos w=2u l=0.13u
+xndump ndump ndump vss vss sg13_lv_nmos w=2u l=1u
 
-* dac ends, a copy of each line's mirror into a replica diode of its own
-* the replicas are 2u stacks, so that the single 1u input device of tig_vcd
-* follows them over the corners
-xmdf1 vdacf iref vss vss sg13_lv_nmos w=4u l=20u
-xmdf2 vdacf iref vss vss sg13_lv_nmos w=4u l=20u
-xmdf3 vdacf iref vss vss sg13_lv_nmos w=4u l=20u
-xmdf4 vdacf iref vss vss sg13_lv_nmos w=4u l=20u
-xmdf5 vdacf iref vss vss sg13_lv_nmos w=4u l=20u
-xmdf6 vdacf iref vss vss sg13_lv_nmos w=4u l=20u
-xmds1 vdacs iref vss vss sg13_lv_nmos w=3.07u l=20u
-xmds2 vdacs iref vss vss sg13_lv_nmos w=3.07u l=20u
-xmds3 vdacs iref vss vss sg13_lv_nmos w=3.07u l=20u
-xmds4 vdacs iref vss vss sg13_lv_nmos w=3.07u l=20u
-xmdsx1 dx iref vss vss sg13_lv_nmos w=3.455u l=20u
-xmdsx2 dx iref vss vss sg13_lv_nmos w=3.455u l=20u
+* footer diodes, sixteen 0.7u devices in series for the 0.7u tile footers
+xdnf1 vbnf vbnf nf1 vss sg13_lv_nmos w=6u l=0.7u
+xdnf2 nf1 vbnf nf2 vss sg13_lv_nmos w=6u l=0.7u
+xdnf3 nf2 vbnf nf3 vss sg13_lv_nmos w=6u l=0.7u
+xdnf4 nf3 vbnf nf4 vss sg13_lv_nmos w=6u l=0.7u
+xdnf5 nf4 vbnf nf5 vss sg13_lv_nmos w=6u l=0.7u
+xdnf6 nf5 vbnf nf6 vss sg13_lv_nmos w=6u l=0.7u
+xdnf7 nf6 vbnf nf7 vss sg13_lv_nmos w=6u l=0.7u
+xdnf8 nf7 vbnf nf8 vss sg13_lv_nmos w=6u l=0.7u
+xdnf9 nf8 vbnf nf9 vss sg13_lv_nmos w=6u l=0.7u
+xdnf10 nf9 vbnf nf10 vss sg13_lv_nmos w=6u l=0.7u
+xdnf11 nf10 vbnf nf11 vss sg13_lv_nmos w=6u l=0.7u
+xdnf12 nf11 vbnf nf12 vss sg13_lv_nmos w=6u l=0.7u
+xdnf13 nf12 vbnf nf13 vss sg13_lv_nmos w=6u l=0.7u
+xdnf14 nf13 vbnf nf14 vss sg13_lv_nmos w=6u l=0.7u
+xdnf15 nf14 vbnf nf15 vss sg13_lv_nmos w=6u l=0.7u
+xdnf16 nf15 vbnf vss vss sg13_lv_nmos w=6u l=0.7u
+xdns1 vbns vbns ns1 vss sg13_lv_nmos w=6u l=0.7u
+xdns2 ns1 vbns ns2 vss sg13_lv_nmos w=6u l=0.7u
+xdns3 ns2 vbns ns3 vss sg13_lv_nmos w=6u l=0.7u
+xdns4 ns3 vbns ns4 vss sg13_lv_nmos w=6u l=0.7u
+xdns5 ns4 vbns ns5 vss sg13_lv_nmos w=6u l=0.7u
+xdns6 ns5 vbns ns6 vss sg13_lv_nmos w=6u l=0.7u
+xdns7 ns6 vbns ns7 vss sg13_lv_nmos w=6u l=0.7u
+xdns8 ns7 vbns ns8 vss sg13_lv_nmos w=6u l=0.7u
+xdns9 ns8 vbns ns9 vss sg13_lv_nmos w=6u l=0.7u
+xdns10 ns9 vbns ns10 vss sg13_lv_nmos w=6u l=0.7u
+xdns11 ns10 vbns ns11 vss sg13_lv_nmos w=6u l=0.7u
+xdns12 ns11 vbns ns12 vss sg13_lv_nmos w=6u l=0.7u
+xdns13 ns12 vbns ns13 vss sg13_lv_nmos w=6u l=0.7u
+xdns14 ns13 vbns ns14 vss sg13_lv_nmos w=6u l=0.7u
+xdns15 ns14 vbns ns15 vss sg13_lv_nmos w=6u l=0.7u
+xdns16 ns15 vbns vss vss sg13_lv_nmos w=6u l=0.7u
+
+* dac ends, a copy of each header current into eight copies of the input device of
+* tig_vcd, so that an input at an end carries an eighth of that line current
+xmdf1 vdacf iref vss vss sg13_lv_nmos w=4u l=10u
+xmdf2 vdacf iref vss vss sg13_lv_nmos w=4u l=10u
+xmdf3 vdacf iref vss vss sg13_lv_nmos w=4u l=10u
+xmdf4 vdacf iref vss vss sg13_lv_nmos w=4u l=10u
+xmdf5 vdacf iref vss vss sg13_lv_nmos w=4u l=10u
+xmdf6 vdacf iref vss vss sg13_lv_nmos w=4u l=10u
+xmdf7 vdacf iref vss vss sg13_lv_nmos w=4u l=10u
+xmdf8 vdacf iref vss vss sg13_lv_nmos w=4u l=10u
+xmdf9 vdacf iref vss vss sg13_lv_nmos w=4u l=10u
+xmdf10 vdacf iref vss vss sg13_lv_nmos w=4u l=10u
+xmdf11 vdacf iref vss vss sg13_lv_nmos w=4u l=10u
+xmdf12 vdacf iref vss vss sg13_lv_nmos w=4u l=10u
+xmds1 vdacs iref vss vss sg13_lv_nmos w=4u l=10u
+xmds2 vdacs iref vss vss sg13_lv_nmos w=4u l=10u
+xmds3 vdacs iref vss vss sg13_lv_nmos w=4u l=10u
+xmds4 vdacs iref vss vss sg13_lv_nmos w=4u l=10u
+xmds5 vdacs iref vss vss sg13_lv_nmos w=4u l=10u
+xmdsx1 dx iref vss vss sg13_lv_nmos w=4u l=10u
+xmdsx2 dx iref vss vss sg13_lv_nmos w=4u l=10u
+xmdsx3 dx iref vss vss sg13_lv_nmos w=4u l=10u
+xmdsx4 dx iref vss vss sg13_lv_nmos w=4u l=10u
 xmdsw vdacs fine dx vss sg13_lv_nmos w=2u l=0.13u
-xddf1 df1 vdacf vdd vdd sg13_lv_pmos w=8u l=2u
-xddf2 vdacf vdacf df1 vdd sg13_lv_pmos w=8u l=2u
-xddf3 df3 vdacf vdd vdd sg13_lv_pmos w=8u l=2u
-xddf4 vdacf vdacf df3 vdd sg13_lv_pmos w=8u l=2u
-xddf5 df5 vdacf vdd vdd sg13_lv_pmos w=8u l=2u
-xddf6 vdacf vdacf df5 vdd sg13_lv_pmos w=8u l=2u
-xdds1 ds1 vdacs vdd vdd sg13_lv_pmos w=8u l=2u
-xdds2 vdacs vdacs ds1 vdd sg13_lv_pmos w=8u l=2u
-xdds3 ds3 vdacs vdd vdd sg13_lv_pmos w=8u l=2u
-xdds4 vdacs vdacs ds3 vdd sg13_lv_pmos w=8u l=2u
-xdds5 ds5 vdacs vdd vdd sg13_lv_pmos w=8u l=2u
-xdds6 vdacs vdacs ds5 vdd sg13_lv_pmos w=8u l=2u
+xmdsd pdump coarse dx vss sg13_lv_nmos w=2u l=0.13u
+xddf1 vdacf vdacf vdd vdd sg13_lv_pmos w=1.4u l=2.8u
+xddf2 vdacf vdacf vdd vdd sg13_lv_pmos w=1.4u l=2.8u
+xddf3 vdacf vdacf vdd vdd sg13_lv_pmos w=1.4u l=2.8u
+xddf4 vdacf vdacf vdd vdd sg13_lv_pmos w=1.4u l=2.8u
+xddf5 vdacf vdacf vdd vdd sg13_lv_pmos w=1.4u l=2.8u
+xddf6 vdacf vdacf vdd vdd sg13_lv_pmos w=1.4u l=2.8u
+xddf7 vdacf vdacf vdd vdd sg13_lv_pmos w=1.4u l=2.8u
+xddf8 vdacf vdacf vdd vdd sg13_lv_pmos w=1.4u l=2.8u
+xdds1 vdacs vdacs vdd vdd sg13_lv_pmos w=1.4u l=2.8u
+xdds2 vdacs vdacs vdd vdd sg13_lv_pmos w=1.4u l=2.8u
+xdds3 vdacs vdacs vdd vdd sg13_lv_pmos w=1.4u l=2.8u
+xdds4 vdacs vdacs vdd vdd sg13_lv_pmos w=1.4u l=2.8u
+xdds5 vdacs vdacs vdd vdd sg13_lv_pmos w=1.4u l=2.8u
+xdds6 vdacs vdacs vdd vdd sg13_lv_pmos w=1.4u l=2.8u
+xdds7 vdacs vdacs vdd vdd sg13_lv_pmos w=1.4u l=2.8u
+xdds8 vdacs vdacs vdd vdd sg13_lv_pmos w=1.4u l=2.8u
 
 .ends tig_bias

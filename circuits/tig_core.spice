@@ -7,9 +7,13 @@ xbias vdd vss iref coarse vbnf vbpf vbns vbps vdacf vdacs tig_bias
 xarray vdd vss tb fl flb vbnf vbpf vbns vbps busa busb inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 tapa0 tapa1 tapa2 tapa3 tapa4 tapa5 tapa6 tapa7 tapb0 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tig_array
 xdac vdd vss vdacf vdacs code0 code1 code2 code3 vdstop vdstart tig_dac
 
-* dither stages, complementary, with the fixed offset in the stop copy
-xvcdstart vdd vss busa dla vdstart tig_vcd
-xvcdstop vdd vss busb dlb vdstop tig_vcd_stop
+* dither stages, complementary
+xvcdstart vdd vss busa dla vdstart coarse tig_vcd
+xvcdstop vdd vss busb dlb vdstop coarse tig_vcd
+
+* fixed stop offset, a gate load on the stop stage's output that keeps the shortest
+* interval above zero; it is the same at every code because that edge is not starved
+xmoff vss dlb vss vss sg13_lv_nmos w=3u l=0.6u
 
 xoutstart vdd vss dla en start tig_outbuf
 xoutstop vdd vss dlb en stop tig_outbuf

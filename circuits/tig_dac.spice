@@ -15,41 +15,41 @@ xmc3p cb3 code3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 * string of 32 equal segments, fast end first
 * the half segments beside taps 0 and 15 are two segments in parallel, so tap c sits
 * (8.5 + c)/32 of the way from the fast end
-xrf1 vdacf e1 vss rppd w=0.5u l=60u
-xrf2 e1 e2 vss rppd w=0.5u l=60u
-xrf3 e2 e3 vss rppd w=0.5u l=60u
-xrf4 e3 e4 vss rppd w=0.5u l=60u
-xrf5 e4 e5 vss rppd w=0.5u l=60u
-xrf6 e5 e6 vss rppd w=0.5u l=60u
-xrf7 e6 e7 vss rppd w=0.5u l=60u
-xrf8 e7 e8 vss rppd w=0.5u l=60u
-xrfh1 e8 t0 vss rppd w=0.5u l=60u
-xrfh2 e8 t0 vss rppd w=0.5u l=60u
-xrt1 t0 t1 vss rppd w=0.5u l=60u
-xrt2 t1 t2 vss rppd w=0.5u l=60u
-xrt3 t2 t3 vss rppd w=0.5u l=60u
-xrt4 t3 t4 vss rppd w=0.5u l=60u
-xrt5 t4 t5 vss rppd w=0.5u l=60u
-xrt6 t5 t6 vss rppd w=0.5u l=60u
-xrt7 t6 t7 vss rppd w=0.5u l=60u
-xrt8 t7 t8 vss rppd w=0.5u l=60u
-xrt9 t8 t9 vss rppd w=0.5u l=60u
-xrt10 t9 t10 vss rppd w=0.5u l=60u
-xrt11 t10 t11 vss rppd w=0.5u l=60u
-xrt12 t11 t12 vss rppd w=0.5u l=60u
-xrt13 t12 t13 vss rppd w=0.5u l=60u
-xrt14 t13 t14 vss rppd w=0.5u l=60u
-xrt15 t14 t15 vss rppd w=0.5u l=60u
-xrsh1 t15 s8 vss rppd w=0.5u l=60u
-xrsh2 t15 s8 vss rppd w=0.5u l=60u
-xrs1 s8 s7 vss rppd w=0.5u l=60u
-xrs2 s7 s6 vss rppd w=0.5u l=60u
-xrs3 s6 s5 vss rppd w=0.5u l=60u
-xrs4 s5 s4 vss rppd w=0.5u l=60u
-xrs5 s4 s3 vss rppd w=0.5u l=60u
-xrs6 s3 s2 vss rppd w=0.5u l=60u
-xrs7 s2 s1 vss rppd w=0.5u l=60u
-xrs8 s1 vdacs vss rppd w=0.5u l=60u
+xrf1 vdacf e1 vss rppd w=0.5u l=15u
+xrf2 e1 e2 vss rppd w=0.5u l=15u
+xrf3 e2 e3 vss rppd w=0.5u l=15u
+xrf4 e3 e4 vss rppd w=0.5u l=15u
+xrf5 e4 e5 vss rppd w=0.5u l=15u
+xrf6 e5 e6 vss rppd w=0.5u l=15u
+xrf7 e6 e7 vss rppd w=0.5u l=15u
+xrf8 e7 e8 vss rppd w=0.5u l=15u
+xrfh1 e8 t0 vss rppd w=0.5u l=15u
+xrfh2 e8 t0 vss rppd w=0.5u l=15u
+xrt1 t0 t1 vss rppd w=0.5u l=15u
+xrt2 t1 t2 vss rppd w=0.5u l=15u
+xrt3 t2 t3 vss rppd w=0.5u l=15u
+xrt4 t3 t4 vss rppd w=0.5u l=15u
+xrt5 t4 t5 vss rppd w=0.5u l=15u
+xrt6 t5 t6 vss rppd w=0.5u l=15u
+xrt7 t6 t7 vss rppd w=0.5u l=15u
+xrt8 t7 t8 vss rppd w=0.5u l=15u
+xrt9 t8 t9 vss rppd w=0.5u l=15u
+xrt10 t9 t10 vss rppd w=0.5u l=15u
+xrt11 t10 t11 vss rppd w=0.5u l=15u
+xrt12 t11 t12 vss rppd w=0.5u l=15u
+xrt13 t12 t13 vss rppd w=0.5u l=15u
+xrt14 t13 t14 vss rppd w=0.5u l=15u
+xrt15 t14 t15 vss rppd w=0.5u l=15u
+xrsh1 t15 s8 vss rppd w=0.5u l=15u
+xrsh2 t15 s8 vss rppd w=0.5u l=15u
+xrs1 s8 s7 vss rppd w=0.5u l=15u
+xrs2 s7 s6 vss rppd w=0.5u l=15u
+xrs3 s6 s5 vss rppd w=0.5u l=15u
+xrs4 s5 s4 vss rppd w=0.5u l=15u
+xrs5 s4 s3 vss rppd w=0.5u l=15u
+xrs6 s3 s2 vss rppd w=0.5u l=15u
+xrs7 s2 s1 vss rppd w=0.5u l=15u
+xrs8 s1 vdacs vss rppd w=0.5u l=15u
 
 * stop tree, tap code
 xmstp0_0ln stp0_0 cb0 t0 vss sg13_lv_nmos w=0.3u l=0.13u

@@ -1,16 +1,43 @@
 * tig_vcd: dither stage, a full copy of one line stage biased from the dac tap
 
-.subckt tig_vcd vdd vss in out vd
+.subckt tig_vcd vdd vss in out vd coarse
 
-* local bias chain
-xmin a vd vdd vdd sg13_lv_pmos w=1u l=1u
-xmga a a sa vss sg13_lv_nmos w=0.4u l=2u
-xmgb pl a sb vss sg13_lv_nmos w=2.14u l=2u
-xrga sa vss vss rppd w=0.5u l=0.2u
-xrgb sb vss vss rppd w=0.5u l=0.2u
-xmpd pl pl vdd vdd sg13_lv_pmos w=3.2u l=2u
-xmpm nl pl vdd vdd sg13_lv_pmos w=3.2u l=2u
-xmnd nl nl vss vss sg13_lv_nmos w=0.98u l=2u
+* local bias chain, the line's chain with shorter stacks, which settle faster after a code step
+* the input matches the replica diodes of tig_bias and carries an eighth of the line current
+* at a string end; the mirror returns 0.77 of the line current in the fine range and
+* 0.67 in the coarse range, which sets the span
+xmin a vd vdd vdd sg13_lv_pmos w=1.4u l=2.8u
+xmga a a vss vss sg13_lv_nmos w=1.3u l=2u
+xmgb1 pl a vss vss sg13_lv_nmos w=1u l=2u
+xmgb2 pl a vss vss sg13_lv_nmos w=1u l=2u
+xmgb3 pl a vss vss sg13_lv_nmos w=1u l=2u
+xmgb4 pl a vss vss sg13_lv_nmos w=1u l=2u
+xmgb5 pl a vss vss sg13_lv_nmos w=1u l=2u
+xmgb6 pl a vss vss sg13_lv_nmos w=1u l=2u
+xmgb7 pl a vss vss sg13_lv_nmos w=1u l=2u
+xmgb8 ux a vss vss sg13_lv_nmos w=1u l=2u
+* in the coarse range the eighth unit is steered to vdd, which raises the stage's
+* sensitivity to the tap where the coarse span reads low
+xmgi fine coarse vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmgip fine coarse vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmgsf pl fine ux vss sg13_lv_nmos w=1u l=0.13u
+xmgsc vdd coarse ux vss sg13_lv_nmos w=1u l=0.13u
+xmpd1 pl pl hd1 vdd sg13_lv_pmos w=2.62u l=0.35u
+xmpd2 hd1 pl hd2 vdd sg13_lv_pmos w=2.62u l=0.35u
+xmpd3 hd2 pl hd3 vdd sg13_lv_pmos w=2.62u l=0.35u
+xmpd4 hd3 pl vdd vdd sg13_lv_pmos w=2.62u l=0.35u
+xmpm1 nl pl hm1 vdd sg13_lv_pmos w=2.62u l=0.35u
+xmpm2 hm1 pl hm2 vdd sg13_lv_pmos w=2.62u l=0.35u
+xmpm3 hm2 pl hm3 vdd sg13_lv_pmos w=2.62u l=0.35u
+xmpm4 hm3 pl vdd vdd sg13_lv_pmos w=2.62u l=0.35u
+xmnd1 nl nl nd1 vss sg13_lv_nmos w=3.23u l=0.7u
+xmnd2 nd1 nl nd2 vss sg13_lv_nmos w=3.23u l=0.7u
+xmnd3 nd2 nl nd3 vss sg13_lv_nmos w=3.23u l=0.7u
+xmnd4 nd3 nl nd4 vss sg13_lv_nmos w=3.23u l=0.7u
+xmnd5 nd4 nl nd5 vss sg13_lv_nmos w=3.23u l=0.7u
+xmnd6 nd5 nl nd6 vss sg13_lv_nmos w=3.23u l=0.7u
+xmnd7 nd6 nl nd7 vss sg13_lv_nmos w=3.23u l=0.7u
+xmnd8 nd7 nl vss vss sg13_lv_nmos w=3.23u l=0.7u
 
 * input inverter and a copy of the previous x2, so that x1 sees a starved edge as in the line
 xmpin inb in vss vss sg13_lv_nmos w=2u l=0.13u

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each finding below has its failing case, its severity, the fix taken, and the test or run that covers it. A second review of the plan added cases C1 to C6. Where a test comes in later work, the row says so.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each finding below has its failing case, its severity, the fix taken, and the test or run that covers it. A second review of the plan added cases C1 to C6, and a review of the revised bias chains added cases V1 to V6. Where a test comes in later work, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,33 @@ After the first circuits, the plan's tile was revised to a short stage, and a re
      - minor
      - The STOP offset is larger than 12 ps: func reads a shortest interval of 29.8 ps (fine) and 44.7 ps (coarse) at the fast corner.
      - ``benches/func.sp``, figures ``func.shortest_*_ps``.
+   * - V1
+     - After a range change the slow line takes 210 to 367 ns to settle within 1 %, and the fast line, whose range does not change, jumps by 5 to 7 %: the range units switched off at their drains kick the shared reference node, and the sixteen-device stacks put about 125 µm² of gate on each bias line.
+     - serious
+     - The range units are steered into a dump diode and never switched off, and the footer side has its own PMOS units from the reference, in parallel with the header side, so each bias line settles through one diode. The stacks stay at sixteen devices for their matching.
+     - ``benches/range.sp``, figures ``range.settle_to_*_ns`` at every corner: 93 to 149 ns.
+   * - V2
+     - The copy chain of the dither stage gains differently at the two string ends, because its 1:4 NMOS mirror and the replica sinks run at other drain voltages than the line's sinks; the coarse span reads 0.77 at the fast corner.
+     - serious
+     - Open in part. The mirror is 1:8 from an input at an eighth of the line current, and its gain is set from the span (0.77 of the line current in the fine range, 0.67 in the coarse range through a unit steered by the range pin). The corner spread of the span remains.
+     - ``benches/dither.sp``, figures ``dither.span_*_lsi`` at every corner; listed in signoff/pending where missed.
+   * - V3
+     - Four 1u/1u replica diodes at each string end give a fine span sigma of 0.12 over mismatch, because the end difference is only 17 mV.
+     - serious
+     - Each end has eight 1.4u/2.8u replicas (31 µm²) at a higher overdrive: the end difference is 37 mV (fine) and 100 mV (coarse) with a sigma of 0.72 and 0.82 mV over 30 samples.
+     - Operating point of tig_bias with mismatch, 30 samples (outside CI); the span under mismatch is listed in signoff/pending (span_mismatch).
+   * - V4
+     - The dither stage cannot follow a code step within one 5 ns trigger period: the tap sits behind up to 320 kohm of string and the copy chain adds its own poles.
+     - serious
+     - The string is four times lower in resistance (about 280 kohm in all) and the local stacks are shorter. The blank count after a code step still has to be set from the bench's first-trigger errors.
+     - ``benches/dither.sp``, figures ``dither.step1_error_*_lsi`` and ``dither.step8_error_*_lsi``; listed in signoff/pending (blanks).
+   * - V5
+     - At the slow corner the header stack leaves its NMOS sink only 0.26 V, and the fast line loses 4.9 % of its current.
+     - moderate
+     - Counted: the units are 4u/10u at 1 µA, and the unit rows hold at every corner with the line currents 5 % low at the slow corner.
+     - ``benches/func.sp``, figures ``func.unit_*_ps`` at every corner.
+   * - V6
+     - Read literally, six fast units against four plus two slow units give the fine range equal line currents and no span.
+     - minor
+     - Every ratio is a count of identical units: 12 for the fast line, 9 (fine) and 5 (coarse) for the slow line.
+     - ``benches/range.sp``, figures ``range.ratio_*``.

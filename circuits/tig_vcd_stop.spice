@@ -1,71 +1,0 @@
-* tig_vcd_stop: the stop copy of tig_vcd, with the fixed stop offset on its output
-
-.subckt tig_vcd_stop vdd vss in out vd
-
-* local bias chain
-xmin a vd vdd vdd sg13_lv_pmos w=1u l=1u
-xmga a a sa vss sg13_lv_nmos w=0.4u l=2u
-xmgb pl a sb vss sg13_lv_nmos w=2.14u l=2u
-xrga sa vss vss rppd w=0.5u l=0.2u
-xrgb sb vss vss rppd w=0.5u l=0.2u
-xmpd pl pl vdd vdd sg13_lv_pmos w=3.2u l=2u
-xmpm nl pl vdd vdd sg13_lv_pmos w=3.2u l=2u
-xmnd nl nl vss vss sg13_lv_nmos w=0.98u l=2u
-
-* input inverter and a copy of the previous x2, so that x1 sees a starved edge as in the line
-xmpin inb in vss vss sg13_lv_nmos w=2u l=0.13u
-xmpip inb in vdd vdd sg13_lv_pmos w=4u l=0.13u
-xm0h h0 pl vdd vdd sg13_lv_pmos w=24u l=0.35u ng=4
-xm0pa p1 inb h0 vdd sg13_lv_pmos w=2.4u l=0.2u
-xm0pb p1 inb h0 vdd sg13_lv_pmos w=2.4u l=0.2u
-xm0n p1 inb f0 vss sg13_lv_nmos w=0.6u l=0.13u
-xm0f f0 nl vss vss sg13_lv_nmos w=1u l=1u
-xmr0 p1 inb vss vss sg13_lv_nmos w=0.6u l=0.13u
-cw0 p1 vss 3f
-
-* x1, nor of that edge and an inject input held low
-xm1f f1 nl vss vss sg13_lv_nmos w=12u l=0.7u ng=2
-xm1na n1 p1 f1 vss sg13_lv_nmos w=1.6u l=0.2u
-xm1nb n1 p1 f1 vss sg13_lv_nmos w=1.6u l=0.2u
-xm1nj n1 vss f1 vss sg13_lv_nmos w=1.6u l=0.2u
-xm1h h1 pl vdd vdd sg13_lv_pmos w=2u l=0.5u
-xm1pj h1j vss h1 vdd sg13_lv_pmos w=0.6u l=0.13u
-xm1pi n1 p1 h1j vdd sg13_lv_pmos w=0.6u l=0.13u
-
-* x2
-xm2h h2 pl vdd vdd sg13_lv_pmos w=24u l=0.35u ng=4
-xm2pa n2 n1 h2 vdd sg13_lv_pmos w=2.4u l=0.2u
-xm2pb n2 n1 h2 vdd sg13_lv_pmos w=2.4u l=0.2u
-xm2n n2 n1 f2 vss sg13_lv_nmos w=0.6u l=0.13u
-xm2f f2 nl vss vss sg13_lv_nmos w=1u l=1u
-
-* reset in place of the flush, sized like it
-* the pmos on in turns off within the input edge, before x1 is pulled down
-xmr1 n1 in vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xmr2 n2 inb vss vss sg13_lv_nmos w=0.6u l=0.13u
-
-* tap input on x1, as in a tile that is not tapped
-xmts t0 vdd vdd vdd sg13_lv_pmos w=6u l=0.13u
-xmtpa t1 n1 t0 vdd sg13_lv_pmos w=2.4u l=0.2u
-xmtpb t1 n1 t0 vdd sg13_lv_pmos w=2.4u l=0.2u
-xmtsn t1 vdd vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmtfl t1 vss vss vss sg13_lv_nmos w=0.6u l=0.13u
-
-* the next x1 input on x2 and the loop link
-* the output gate is a nand with in, so out falls as soon as the bus does and the
-* stage resets behind it
-xmb1a b1 n2 b0 vss sg13_lv_nmos w=1.6u l=0.2u
-xmb1b b1 n2 b0 vss sg13_lv_nmos w=1.6u l=0.2u
-xmb1e b0 in vss vss sg13_lv_nmos w=4u l=0.13u
-xmb1p b1 n2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmb1r b1 in vdd vdd sg13_lv_pmos w=1u l=0.13u
-cw2 n2 vss 3f
-
-xmb2n out b1 vss vss sg13_lv_nmos w=1u l=0.13u
-xmb2p out b1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-
-* fixed stop offset, the same at every code because the output edge no longer
-* depends on the starved current
-xmoff vss out vss vss sg13_lv_nmos w=3u l=0.6u
-
-.ends tig_vcd_stop

@@ -9,7 +9,7 @@ The TIG produces START and STOP edge pairs whose spacing covers the range of an 
  trig ──► tig_trigbuf ─tb, fl, flb─► tig_array (8 tiles, closed loop) ◄┼┘
  fire ──►    │                        │ busa (START tree) │ busb (STOP tree)
              │                        ▼                   ▼            │
-             │             tig_vcd (vdstart)     tig_vcd_stop (vdstop) ◄┘
+             │             tig_vcd (vdstart)     tig_vcd (vdstop)      ◄┘
              │                        ▼                   ▼
              ├─en──────────► tig_outbuf ──► start   tig_outbuf ──► stop ──► TDC inputs
              └─win ──► tig_seq (falling edge): inj[7:0], tap_a[7:0], tap_b[7:0], code[3:0], fire
@@ -71,13 +71,12 @@ The rows not met, and every part not built yet, stand in `signoff/pending`, whic
 |---|---|
 | tig_tile | One Vernier stage of each line: a NOR of the loop and inject inputs starved on its falling edge, an inverter starved on its rising edge, weak holders on the other edges, flush devices on both nodes, the inject gate shared by both lines, and per line a tap gate (an unopposed PMOS sensing the X1 node, enabled by the tap select). |
 | tig_array | Eight tiles in a closed loop and, per line, an OR tree of two four-input NORs and a NAND from the eight tap outputs to the START or STOP bus. Estimated wire loads on the loop links, tap wires, buses and bias lines until the array is drawn. |
-| tig_bias | Range-select mirror from iref in long-channel units. The fast line is the same in both ranges; the range pin switches two of six slow-line units. It also sets the two DAC end voltages through replica diodes at the fast and slow line currents. |
-| tig_dac | rppd string of 32 segments between the replica ends and two 16-way gate trees on its middle sixteen taps: the STOP tap on the code, the START tap on 15 minus the code. |
-| tig_vcd | Dither stage: a full copy of a line stage with its loads, whose header and footer follow the DAC tap through a local copy of the line's bias chain. |
-| tig_vcd_stop | The STOP copy of tig_vcd with the fixed STOP offset, which keeps the shortest interval above zero. |
+| tig_bias | Range-select mirror from iref in counted 4u/10u units: 12 for the fast line, 9 (fine) or 5 (coarse) for the slow line, the range units steered into a dump diode rather than switched off. The header and footer sides are fed in parallel, and each bias line comes from a stack of sixteen devices of the starving device's own type and length. It also sets the two DAC end voltages through replica diodes at the fast and slow line currents. |
+| tig_dac | rppd string of 32 segments (about 280 kohm) between the replica ends and two 16-way gate trees on its middle sixteen taps: the STOP tap on the code, the START tap on 15 minus the code. |
+| tig_vcd | Dither stage: a full copy of a line stage with its loads, whose header and footer follow the DAC tap through an input device matched to the replicas and a local copy of the line's bias chain. The range pin trims the chain's gain. |
 | tig_outbuf | NAND of the delayed bus and the enable, and a driver for one sg13g2_dfrbp_1 clock pin and 20 fF. |
 | tig_trigbuf | Trigger input, tracking window delay, flush drivers, gated trigger bus, output enable and sequencer clock. |
-| tig_core | Analog top of the cells above. |
+| tig_core | Analog top of the cells above, with the fixed STOP offset (a gate load on the STOP dither stage's output) that keeps the shortest interval above zero. |
 | tig_seq | Synthesisable sequencer (rtl/tig_seq.sv), clocked on the falling edge of `win`. |
 
 ## Ports of tig_core

@@ -22,6 +22,8 @@ With the string covering 15/16 of the replica difference, the span read 1.44 and
 
 The first power run read 0.70 mW (fine) and 0.68 mW (coarse) at typical without the sequencer, against 0.6 mW. All sixteen tap buffers and sixteen dummy gates switch on slow starved edges every trigger, and their crowbar current adds to the line power. The planned fix gates the tap buffers by their tap select (a NAND first stage, whose dummy holds its other input low), so that only the tapped tile's buffer switches. It is not built yet.
 
+The short tile and its taps read 0.95 mW (fine) at typical without the sequencer. A copy of the power bench with each block of the fine core on a supply of its own (200 MHz, 50 ns window, the same sequencer drive) splits it as follows: tig_array 0.51 mW, tig_trigbuf 0.18 mW, the two tig_vcd stages 0.14 mW, tig_bias 0.08 mW, the output buffers 0.04 mW and tig_dac nothing. The array's share is the charge of the sixteen line stages, each switched and flushed once a fired trigger because the edge runs the whole loop whatever the tap, with the sense gates, flush devices and link wire on every node; the trigger buffer's share is the flush nets and the window delay, which switch on every trigger. Reaching 0.6 mW needs lighter line nodes (smaller sense gates and flush devices) and a lighter flush net, which changes the tile's matching and its floor; it is not done yet.
+
 ## Unit from the floor-bench slope
 
 The slow-line ratios set from the bare floor chain gave a 16 ps fine unit and about 200 ps coarse unit on the array. The array's wire and bus loads raise the current-controlled part of the delay. The fix was to take the slope from the array itself (about 47 ps times I_fast / I_slow - 1) and resize the slow-line diodes.
@@ -84,7 +86,23 @@ The jitter estimate from .noise reads 1.26 ps at typ against the 1 ps stretch ro
 
 ## Unit outside its limits at the slow and fast corners
 
-The whole core reads a fine unit of 9.72 ps at typ, 13.05 ps at the slow corner and 6.95 ps at the fast one, and a coarse unit of 26.9 ps at the fast corner (func bench). The stage itself moves the unit by about +13 % and -16 % between the corners at a fixed line current. tig_bias takes its line biases from long-channel diodes (PMOS at L = 10 µm, NMOS stacks of 2 µm devices), chosen so that the current ratio of the two lines matches to 0.4 ps of the unit's sample mean; but a starving device at L = 0.35 or 0.7 µm does not mirror a long-channel diode alike at every corner, and the line current falls by 11 % at the slow corner and rises by 9 % at the fast one (operating point of tig_bias with sense copies of the starving devices). Both effects widen the unit in the same direction, to a spread of 1.88 from fast to slow against the 1.86 that the limits allow. Not fixed yet: the bias must hold the line current over the corners without losing the ratio's matching.
+The whole core read a fine unit of 9.72 ps at typ, 13.05 ps at the slow corner and 6.95 ps at the fast one, and a coarse unit of 26.9 ps at the fast corner. tig_bias took the line biases from long-channel diodes (PMOS at L = 10 µm, NMOS stacks of 2 µm devices), and a starving device at L = 0.35 or 0.7 µm does not mirror a long diode alike at every corner: the line currents fell by 12 % at the slow corner and rose by 11 % at the fast one, and the fast-to-slow current ratio moved by 1.4 %, on top of the stage's own +13 % and -16 %. The diodes are now stacks of sixteen devices of the starving device's own type and length (11.2u/0.35u PMOS for the headers, 6u/0.7u NMOS for the footers). A stack keeps the short device's threshold and length error, and its sixteen devices in series give the area the ratio needs. The line currents now move by -5 % and +2 % over the corners, the unit reads 9.21, 11.02 and 7.58 ps (fine) and 40.9, 47.1 and 33.7 ps (coarse) at typ, slow and fast (func bench), and every unit row is met.
+
+## Mirror ratio set by unit widths
+
+With the stacks in place, the slow-to-fast current ratio still read 2.5 % (fine) and 3.2 % (coarse) under the design value, because the slow line's mirror units were narrower (3.07 µm against 4 µm) and a narrow unit carries less current per micron. Every mirror unit is now the same 4u/10u device, and each ratio is a count of units: the fast line has 12, the slow line 9 in the fine range and 5 in the coarse range. The footer side now meets its ratio to 0.1 %; the header side reads 1 % to 3 % high from the output conductance of the units at the different drain voltages of the two lines, which is the same at every corner.
+
+## Range settling through the shared reference
+
+The slow line settled to 1 % of its new current 205 to 224 ns after a range change. Switching the two range units off at their drains kicked the reference node through their gate-drain capacitance, and every mirror of tig_bias, the fast line's too, followed the reference back over about 200 ns; the footer diodes also settled in series behind the header diodes. The range units are now steered into a dump diode and never switched off, and the footer side has its own PMOS units from the reference, in parallel with the header side, so each bias line settles through one diode. The range bench now reads 116, 110 and 149 ns (to coarse) and 93, 84 and 117 ns (to fine) at typ, slow and fast, and the fast line stays within 0.3 %.
+
+## Dither span below one unit
+
+The first dither stages copied a line stage but took their bias through a chain of other lengths (a 1u/1u input, a degenerated 2u mirror, 2u diodes) from replica diodes that were stacks of 2u devices, so the span read 0.85 of a unit at typ and moved from 0.79 to 1.03 over the corners (fine). The chain is now built from the line's own devices: an input device matched to eight replicas at each string end, an NMOS mirror that returns a set share of the line current, and short stacks of the line's header and footer devices. An operating-point copy of the chain shows that the vcd current still drifts against the line current over the corners, because the mirror's output and the input device sit at other drain voltages than the diodes they copy, and a longer mirror that cures it settles too slowly after a code step. The share is therefore set from the span: 0.77 of the line current in the fine range and 0.67 in the coarse range, where one of eight mirror units is steered away by the range pin. The string was also made four times lower in resistance so that its tap settles within a trigger period, which loads the replica ends and takes about 7 % off the span.
+
+## Dither bench at 250 MHz
+
+Running the dither bench at 250 MHz, as the sweep does, to shorten it broke the coarse range at the slow corner: the unit read 55.8 ps against 47 ps and the span came out negative, because the coarse STOP edges and the flush no longer fit the 4 ns period there. The bench runs at the specification's 200 MHz.
 
 ## Mismatch bench too long for CI
 

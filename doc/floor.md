@@ -6,7 +6,7 @@ The chains are open rather than closed into a loop. With the starving gates at t
 
 ## Results
 
-All figures are from the schematic, with the committed tile, trigger buffer and bias. They were made with these commands, outside CI:
+All figures are from the schematic, with the committed tile, trigger buffer and bias (the bias with diode stacks of the starving devices' own length and counted mirror units). They were made with these commands, outside CI:
 
 ```
 signoff sim signoff/tig.toml floor --corner typ
@@ -16,17 +16,18 @@ signoff sim signoff/tig.toml floor --corner slow --out build/floor_slow
 | Figure | typ | slow |
 |---|---|---|
 | floor, starving gates at the rails (ps) | 90.7 | 123.2 |
-| fast stage at 10 uA over the floor | 1.31 | 1.28 |
+| fast stage at 10 uA over the floor | 1.28 | 1.23 |
 
 | iref | fast stage, typ (ps) | slow stage, typ (ps) | unit, typ (ps) | fast stage, slow (ps) | slow stage, slow (ps) | unit, slow (ps) |
 |---|---|---|---|---|---|---|
-| 0.25 x | 225.8 | 272.8 | 47.1 | 304.2 | 376.0 | 71.8 |
-| 0.5 x | 152.9 | 176.5 | 23.6 | 201.4 | 234.8 | 33.5 |
-| 1 x (10 uA) | 118.7 | 128.5 | 9.8 | 157.1 | 170.2 | 13.0 |
-| 2 x | 103.3 | 107.5 | 4.2 | 140.0 | 144.2 | 4.2 |
+| 0.25 x | 190.1 | 224.3 | 34.3 | 242.0 | 285.9 | 43.9 |
+| 0.5 x | 140.6 | 159.7 | 19.1 | 181.3 | 203.3 | 22.0 |
+| 1 x (10 uA) | 115.6 | 124.8 | 9.2 | 151.4 | 162.3 | 10.9 |
+| 2 x | 102.0 | 107.2 | 5.2 | 134.9 | 140.9 | 6.0 |
+| 4 x | 95.5 | 97.7 | 2.2 | 128.9 | 131.5 | 2.6 |
 
 Both lines have the same floor, and it cancels in the unit.
 
 ## What follows for the line currents
 
-The fast line runs at 1.31 times its floor at the typical corner and 1.28 times at the slow corner, just under the 1.3 times the plan asks for at the slow corner; the current still sets most of the stage there. Between 1 and 2 times iref the fast stage falls by only 15 ps at typical, against 107 ps between 0.25 and 1 times, so a higher line current buys little speed for its power.
+The fast line runs at 1.28 times its floor at the typical corner and 1.23 times at the slow corner, under the 1.3 times the plan asks for at the slow corner; the current still sets most of the stage there. The stack diodes of tig_bias give the lines about 5 % more current than the long diodes they replaced, which took the slow-corner figure down from 1.28. Between 1 and 2 times iref the fast stage falls by only 14 ps at typical, against 74 ps between 0.25 and 1 times, so a higher line current buys little speed for its power.
