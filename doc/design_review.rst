@@ -220,8 +220,8 @@ After the first circuits, the plan's tile was revised to a short stage, and a re
    * - V2
      - The copy chain of the dither stage gains differently at the two string ends, because its 1:4 NMOS mirror and the replica sinks run at other drain voltages than the line's sinks; the coarse span reads 0.77 at the fast corner.
      - serious
-     - Open in part. The mirror is 1:8 from an input at an eighth of the line current, and its gain is set from the span (0.77 of the line current in the fine range, 0.67 in the coarse range through a unit steered by the range pin). The corner spread of the span remains.
-     - ``benches/dither.sp``, figures ``dither.span_*_lsi`` at every corner; listed in signoff/pending where missed.
+     - Open in part. The mirror is 1:8 from an input at an eighth of the line current, and its gain is set from the span (0.77 of the line current in the fine range, 0.67 in the coarse range through a unit steered by the range pin). The fine span reads 0.95, 1.11 and 0.83 at typ, slow and fast, the coarse span 0.90 at typ and 0.82 at fast; the coarse range fails at the slow corner, where the dither stage no longer follows the tap.
+     - ``benches/dither.sp``, figures ``dither.span_*_lsi`` at every corner; dither_span_coarse is listed in signoff/pending.
    * - V3
      - Four 1u/1u replica diodes at each string end give a fine span sigma of 0.12 over mismatch, because the end difference is only 17 mV.
      - serious
@@ -230,7 +230,7 @@ After the first circuits, the plan's tile was revised to a short stage, and a re
    * - V4
      - The dither stage cannot follow a code step within one 5 ns trigger period: the tap sits behind up to 320 kohm of string and the copy chain adds its own poles.
      - serious
-     - The string is four times lower in resistance (about 280 kohm in all) and the local stacks are shorter. The blank count after a code step still has to be set from the bench's first-trigger errors.
+     - Open. The string is four times lower in resistance (about 280 kohm in all) and the local stacks are shorter, but the first fired trigger after four blanks still reads -0.033 to -0.042 LSI from the settled value after a one-code step, because the stage kicks its own bias nodes when it switches and the chain recovers in about 10 ns; the blank count has not been set from these errors.
      - ``benches/dither.sp``, figures ``dither.step1_error_*_lsi`` and ``dither.step8_error_*_lsi``; listed in signoff/pending (blanks).
    * - V5
      - At the slow corner the header stack leaves its NMOS sink only 0.26 V, and the fast line loses 4.9 % of its current.

@@ -19,49 +19,51 @@ Each line stage is a NOR (loop input and inject input) and an inverter, each sta
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (the array is not drawn yet), at typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 105 C), iref 10 uA. The func, sweep, mismatch, range, power and jitter figures come from one `bash .ci/run` in a fresh clone of this revision, which was stopped by hand before its dither bench and the planted DAC fault had finished. The fine dither figures come from that run's fine transients; the coarse dither figures come from `signoff sim signoff/tig.toml dither` at each corner on a copy of the bench that runs its coarse half alone. The array row comes from `signoff run signoff/tig_array.toml`, and the mismatch sigma over mean is computed from the 30 samples' printed figures. No figure comes from an extracted layout or from the model, since neither exists yet.
+Every figure below is from the schematic with estimated wire loads (the array is not drawn yet), at typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 105 C), iref 10 uA. All come from one `bash .ci/run` of revision 9903d77 in a fresh clone with an empty HOME, which ran `signoff run` on signoff/tig.toml and signoff/tig_array.toml; the mismatch sigma over mean is the row's own figure, and the pooled sigmas are computed from the 30 samples' printed figures. No figure comes from an extracted layout or from the model, since neither exists yet.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| unit_fine (ps) | 7 to 13 | 9.72 | 13.05 | 6.95 | missed at slow and fast |
-| unit_coarse (ps) | 28 to 52 | 37.3 | 48.8 | 26.9 | missed at fast |
+| unit_fine (ps) | 7 to 13 | 9.24 | 10.99 | 7.60 | met |
+| unit_coarse (ps) | 28 to 52 | 41.0 | 47.2 | 33.8 | met |
 | func_pairs | 0 | 0 | 0 | 0 | met |
-| func_inl_fine (LSI) | 0.25 | 0.100 | 0.034 | 0.121 | met |
-| func_inl_coarse (LSI) | 0.25 | 0.070 | 0.034 | 0.086 | met |
-| sweep_inl_fine (LSI, 2 samples) | 0.25 | 0.235, 0.131 | | | met |
-| sweep_inl_coarse (LSI, 2 samples) | 0.25 | 0.088, 0.106 | | | met |
+| func_inl_fine (LSI) | 0.25 | 0.094 | 0.082 | 0.096 | met |
+| func_inl_coarse (LSI) | 0.25 | 0.086 | 0.038 | 0.066 | met |
+| sweep_inl_fine (LSI, 2 samples) | 0.25 | 0.190, 0.165 | | | met |
+| sweep_inl_coarse (LSI, 2 samples) | 0.25 | 0.150, 0.159 | | | met |
 | sweep_pairs (2 samples) | 0 | 0, 0 | | | met |
-| stage_mismatch_fine (sigma/mean, 30 samples) | 0.15 | 0.096 | | | met |
-| stage_mismatch_coarse (sigma/mean, 30 samples) | 0.15 | 0.030 | | | met |
-| dither_span_fine (LSI) | 0.8 to 1.2 | 0.851 | 0.790 | 1.025 | missed at slow |
-| dither_span_coarse (LSI) | 0.8 to 1.2 | 0.756 | not finished | 0.919 | missed at typ |
-| dither_monotonic_fine (LSI) | at least 0 | 0.015 | 0.014 | 0.036 | met |
-| dither_monotonic_coarse (LSI) | at least 0 | 0.013 | not finished | 0.008 | met where measured |
-| range_settle_to_coarse (ns) | 200 | 219 | 214 | 224 | missed |
-| range_settle_to_fine (ns) | 200 | 185 | 184 | 203 | missed at fast |
-| power_fine (mW) | 0.6 | 0.949 | | | missed, sequencer not included |
-| power_coarse (mW) | 0.6 | 0.914 | | | missed, sequencer not included |
-| jitter_fine (ps, stretch) | 1 | 0.67 | 0.84 | 0.57 | met, estimate from .noise |
-| array_unit_fine (ps, tig_array alone) | 7 to 13 | 9.74 | 13.02 | 6.98 | schematic only, missed at slow and fast |
+| stage_mismatch_fine (sigma/mean, 30 samples) | 0.15 | 0.126 | | | met |
+| stage_mismatch_coarse (sigma/mean, 30 samples) | 0.15 | 0.034 | | | met |
+| dither_span_fine (LSI) | 0.8 to 1.2 | 0.953 | 1.112 | 0.830 | met |
+| dither_span_coarse (LSI) | 0.8 to 1.2 | 0.902 | -0.493 | 0.820 | missed at slow |
+| dither_monotonic_fine (LSI) | at least 0 | 0.030 | 0.015 | -0.011 | missed at fast |
+| dither_monotonic_coarse (LSI) | at least 0 | 0.006 | -0.141 | -0.011 | missed at slow and fast |
+| range_settle_to_coarse (ns) | 200 | 123 | 110 | 149 | met |
+| range_settle_to_fine (ns) | 200 | 95 | 84 | 117 | met |
+| power_fine (mW) | 0.6 | 0.952 | | | missed, sequencer not included |
+| power_coarse (mW) | 0.6 | 0.930 | | | missed, sequencer not included |
+| jitter_fine (ps, stretch) | 1 | 0.65 | 0.76 | 0.59 | met, estimate from .noise |
+| array_unit_fine (ps, tig_array alone) | 7 to 13 | 9.19 | 10.97 | 7.62 | met on the schematic; the row waits for the drawn array |
 | model_*, logic_* | | | | | not built |
 
-Figures printed beside the rows by the same run (typ):
+Figures printed beside the rows by the same run (typ unless stated):
 
 | Figure | Fine | Coarse |
 |---|---|---|
-| tile 4 stage difference, mean over 30 samples (ps) | 10.99 | 41.02 |
-| tile-to-tile sigma of the stage difference, pooled (ps) | 1.22 | 1.66 |
-| sigma of the sample's mean stage difference (ps) | 0.42 | 0.60 |
-| fast and slow line stage sigma, pooled (ps) | 1.17, 1.46 | 1.17, 2.09 |
-| tap offset sigma, pooled (ps) | 0.93 | 1.56 |
-| tap parity, sigma over samples (ps) | 0.70 | 0.76 |
-| shortest interval parts, sigma (ps): line, tap, dither stages, output buffers | 1.35, 2.03, 3.29, 1.11 | 1.36, 2.19, 3.96, 1.11 |
-| shortest interval, func at typ, slow, fast (ps) | 40.7, 60.9, 29.8 | 61.5, 85.1, 44.7 |
-| shortest interval, sweep samples 1 and 2 (ps) | 44.6, 44.4 | 65.6, 58.0 |
-| dither curve, typ, slow, fast (LSI) | 0.038, 0.036, 0.028 | 0.034, not finished, 0.049 |
-| first-trigger error after a 1-code and an 8-code step, fine, typ (LSI) | -0.005, 0.037 | -0.006, 0.041 (coarse, typ) |
+| tile 4 stage difference, mean over 30 samples (ps) | 9.99 | 44.12 |
+| tile-to-tile sigma of the stage difference, pooled (ps) | 1.28 | 1.74 |
+| sigma of the sample's mean stage difference (ps) | 0.41 | 0.62 |
+| fast and slow line stage sigma, pooled (ps) | 1.22, 1.41 | 1.22, 2.09 |
+| tap offset sigma, pooled (ps) | 0.96 | 1.74 |
+| tap parity, sigma over samples (ps) | 0.59 | 0.68 |
+| shortest interval parts, sigma (ps): line, tap, dither stages, output buffers | 1.69, 2.53, 4.10, 1.14 | 1.78, 2.57, 5.02, 1.14 |
+| shortest interval, func at typ, slow, fast (ps) | 41.5, 59.9, 31.0 | 68.0, 80.7, 53.4 |
+| shortest interval, sweep samples 1 and 2 (ps) | 39.8, 31.5 | 64.4, 66.4 |
+| dither curve, typ, slow, fast (LSI) | 0.030, 0.055, 0.063 | 0.050, 0.230, 0.062 |
+| first-trigger error after a 1-code step, typ, slow, fast (LSI) | -0.039, -0.042, -0.033 | -0.041, -0.032, -0.038 |
+| first-trigger error after an 8-code step, typ, slow, fast (LSI) | 0.096, 0.172, 0.086 | 0.109, 0.139, 0.094 |
+| line current ratio, slow over fast, typ, slow, fast | 0.766, 0.769, 0.764 | 0.445, 0.450, 0.441 |
 
-The tile-to-tile figures hold a systematic part as well as mismatch, because the mismatch bench times each tile at a different distance from the injection (doc/mismatch.md). The unit's spread over the corners comes from tig_bias: its long-channel mirrors lower the line current by 11 % at the slow corner and raise it by 9 % at the fast one, which adds to the stage's own spread, and the typical unit cannot be placed so that both corners fall inside the limits.
+The tile-to-tile figures hold a systematic part as well as mismatch, because the mismatch bench times each tile at a different distance from the injection (doc/mismatch.md). The line biases come from diode stacks of the starving devices' own type and length, so the line currents move by only -5 % and +2 % over the corners and every unit row is met. The dither stages follow the tap in the fine range at every corner, but their first fired trigger after a code step has not settled, and at the slow corner the coarse dither stage no longer follows the tap (doc/failures.md).
 
 The rows not met, and every part not built yet, stand in `signoff/pending`, which CI prints.
 
@@ -95,7 +97,7 @@ The rows not met, and every part not built yet, stand in `signoff/pending`, whic
 
 ## Sequencer
 
-For tap position d (0 to 3) and length k (1 to 8), the trigger is injected at tile 2d and both lines are tapped at tile (2d + k - 1) mod 8. In normal operation k steps innermost, then d, then the code, and a record is one monotone ramp of 512 fired triggers (codes 0 to 15, the next record 15 to 0). Reset puts k = 1, d = 0, code 0 and fire low. Each code change blanks the next two triggers so that the DAC settles, and blank triggers advance nothing. The parameters K_START, D_START, CODE_START and STEP_ORDER set the start state and step order for short benches; their defaults are normal operation. Range handling, records and clock gating are not built yet.
+For tap position d (0 to 3) and length k (1 to 8), the trigger is injected at tile 2d and both lines are tapped at tile (2d + k - 1) mod 8. In normal operation k steps innermost, then d, then the code, and a record is one monotone ramp of 512 fired triggers (codes 0 to 15, the next record 15 to 0). Reset puts k = 1, d = 0, code 0 and fire low. Each code change blanks the next two triggers, which is too few for the dither stages to settle (signoff/pending lists the blank count), and blank triggers advance nothing. The parameters K_START, D_START, CODE_START and STEP_ORDER set the start state and step order for short benches; their defaults are normal operation. Range handling, records and clock gating are not built yet.
 
 ## Use
 
@@ -106,7 +108,7 @@ make          # the whole circuit at typical with its sequencer, then its interv
 make test     # what CI runs: measurement tests, sequencer tests, synthesis check, signoff run
 ```
 
-`make test` ends with `signoff run` on every configuration in signoff/ (signoff/tig.toml for the whole TIG, signoff/tig_array.toml for the unit array) and prints `signoff/pending`. `make mismatch-breakdown` (outside CI) breaks the stage mismatch down by device group (doc/mismatch.md). The project needs these tools on the machine: `signoff` (the sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off), ngspice 45 with XSPICE d_cosim and the Icarus shim, Icarus Verilog, Yosys, Tcl 8.6 with tcltest, and the IHP SG13G2 kit under PDK_ROOT.
+`make test` ends with `signoff run` on every configuration in signoff/ (signoff/tig.toml for the whole TIG, signoff/tig_array.toml for the unit array) and prints `signoff/pending`. `make mismatch-breakdown` (outside CI) breaks the stage mismatch down by device group (doc/mismatch.md), and `make power-breakdown` (outside CI) gives the supply power of each block of the fine core at typ. The project needs these tools on the machine: `signoff` (the sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off), ngspice 45 with XSPICE d_cosim and the Icarus shim, Icarus Verilog, Yosys, Tcl 8.6 with tcltest, and the IHP SG13G2 kit under PDK_ROOT.
 
 ## Bench CPU time
 
@@ -116,16 +118,17 @@ Wall time of one run of each bench in the run that made the results above, on 8 
 |---|---|---|
 | func (fine and coarse core in one run, 165 ns) | typ, slow, fast | about 25 min |
 | sweep (fine and coarse core, 188 ns at 250 MHz) | typ, 2 samples | about 30 min |
-| dither (two transients of 110 ns) | typ, slow, fast | about 25 min a transient |
+| dither (two transients of 463 ns, fine and coarse) | typ, slow, fast | about 35 min |
 | mismatch (three transients a range) | typ, 30 samples | about 2 to 3 min |
-| range (two transients of 260 ns) | typ, slow, fast | about 2 min |
+| range (two transients of 260 ns) | typ, slow, fast | about 2 to 3 min |
 | power (255 ns at a 50 ps step) | typ | about 8 min |
 | jitter (.dc, .noise, short transient) | typ, slow, fast | under 1 min |
-| array (tig_array alone, 10 ns) | typ, slow, fast | about 20 s |
-| planted DAC fault (dither again) | typ, slow, fast | as dither |
+| array (tig_array alone, 10 ns) | typ, slow, fast | about 40 s |
+| planted range-steering fault (func again) | typ, slow, fast | about 20 min |
+| power breakdown | outside CI | about 8 min |
 | floor | outside CI | about 1 min |
 
-The whole CI run took more than an hour of wall time, above the 30-minute aim; this is listed in signoff/pending.
+The whole CI run took 80 minutes of wall time and 390 minutes of CPU time, above the 30-minute aim; this is listed in signoff/pending.
 
 ## Documents
 

@@ -100,9 +100,9 @@ The slow line settled to 1 % of its new current 205 to 224 ns after a range chan
 
 The first dither stages copied a line stage but took their bias through a chain of other lengths (a 1u/1u input, a degenerated 2u mirror, 2u diodes) from replica diodes that were stacks of 2u devices, so the span read 0.85 of a unit at typ and moved from 0.79 to 1.03 over the corners (fine). The chain is now built from the line's own devices: an input device matched to eight replicas at each string end, an NMOS mirror that returns a set share of the line current, and short stacks of the line's header and footer devices. An operating-point copy of the chain shows that the vcd current still drifts against the line current over the corners, because the mirror's output and the input device sit at other drain voltages than the diodes they copy, and a longer mirror that cures it settles too slowly after a code step. The share is therefore set from the span: 0.77 of the line current in the fine range and 0.67 in the coarse range, where one of eight mirror units is steered away by the range pin. The string was also made four times lower in resistance so that its tap settles within a trigger period, which loads the replica ends and takes about 7 % off the span.
 
-## Dither bench at 250 MHz
+## Coarse dither falling at the slow corner
 
-Running the dither bench at 250 MHz, as the sweep does, to shorten it broke the coarse range at the slow corner: the unit read 55.8 ps against 47 ps and the span came out negative, because the coarse STOP edges and the flush no longer fit the 4 ns period there. The bench runs at the specification's 200 MHz.
+With the coarse share of 0.67, the coarse dither curve falls at the slow corner: the STOP interval goes from 305 ps at code 0 to 280 ps at code 15, and the unit read in the same run is 53.5 ps against 47.1 ps in func (dither bench, coarse range alone). The operating point of the chain puts the STOP stage about 20 % below the slow line's coarse current at code 15 there, and at that current its delay no longer rises with the tap. The fine range and the other corners follow the tap. Not fixed yet: the share that keeps the coarse span above 0.8 at the fast corner is too low for the slow corner, so the chain's drift over the corners has to come down first.
 
 ## Mismatch bench too long for CI
 

@@ -16,24 +16,24 @@ Every tap is selected in the loop runs. The taps meet in an OR tree, so selected
 
 ## Results
 
-The figures below come from the schematic at the typical corner, from the mismatch bench's 30 samples in one `bash .ci/run` of this revision. Sigmas are taken over the samples, except that the tile-to-tile, line stage and tap offset sigmas are spreads within each sample, pooled as the root mean square over the samples.
+The figures below come from the schematic at the typical corner, from the mismatch bench's 30 samples in one `bash .ci/run` of revision 9903d77 in a fresh clone. Sigmas are taken over the samples, except that the tile-to-tile, line stage and tap offset sigmas are spreads within each sample, pooled as the root mean square over the samples.
 
 | Figure | Fine | Coarse |
 | --- | --- | --- |
-| sigma over mean of tile 4's stage difference (locked row, at most 0.15) | 0.096, met | 0.030, met |
-| mean of tile 4's stage difference | 10.99 ps | 41.02 ps |
-| sigma of the sample's mean stage difference | 0.42 ps | 0.60 ps |
-| tile-to-tile sigma of the stage difference | 1.22 ps | 1.66 ps |
-| fast line stage sigma | 1.17 ps | 1.17 ps |
-| slow line stage sigma | 1.46 ps | 2.09 ps |
-| tap offset sigma | 0.93 ps | 1.56 ps |
-| sigma of the tap parity | 0.70 ps | 0.76 ps |
-| shortest interval, sigma of the line part | 1.35 ps | 1.36 ps |
-| shortest interval, sigma of the tap part | 2.03 ps | 2.19 ps |
-| shortest interval, sigma of the dither stage part | 3.29 ps | 3.96 ps |
-| shortest interval, sigma of the output buffer part | 1.11 ps | 1.11 ps |
+| sigma over mean of tile 4's stage difference (locked row, at most 0.15) | 0.126, met | 0.034, met |
+| mean of tile 4's stage difference | 9.99 ps | 44.12 ps |
+| sigma of the sample's mean stage difference | 0.41 ps | 0.62 ps |
+| tile-to-tile sigma of the stage difference | 1.28 ps | 1.74 ps |
+| fast line stage sigma | 1.22 ps | 1.22 ps |
+| slow line stage sigma | 1.41 ps | 2.09 ps |
+| tap offset sigma | 0.96 ps | 1.74 ps |
+| sigma of the tap parity | 0.59 ps | 0.68 ps |
+| shortest interval, sigma of the line part | 1.69 ps | 1.78 ps |
+| shortest interval, sigma of the tap part | 2.53 ps | 2.57 ps |
+| shortest interval, sigma of the dither stage part | 4.10 ps | 5.02 ps |
+| shortest interval, sigma of the output buffer part | 1.14 ps | 1.14 ps |
 
-Both locked rows are met. The sample mean, which the bias mirrors set, is now well below the tile-to-tile part. The tap offset is about twice the 0.45 ps of the INL budget in the fine range, and the line stages exceed the 0.9 ps per stage of the plan; both stay open. The shortest interval's parts add to about 4.3 ps in the fine range at typ, against a nominal shortest interval of 40.7 ps in func at typ.
+Both locked rows are met. The sample mean, which the bias mirrors set, is now well below the tile-to-tile part. The tap offset is about twice the 0.45 ps of the INL budget in the fine range, and the line stages exceed the 0.9 ps per stage of the plan; both stay open. The shortest interval's parts add to about 5.2 ps (fine) and 6.0 ps (coarse) at typ, of which the dither stages give the most, against shortest intervals of 59.9 ps and 80.7 ps in func at the slow corner and 41.5 ps and 68.0 ps at typ.
 
 ## Breakdown by device group
 
