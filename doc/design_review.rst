@@ -116,7 +116,7 @@ After the first circuits, the plan's tile was revised to a short stage, and a re
      - Neither START option of a full-copy dither stage gives the span (2.0 units, or a 0.12 LSI bow).
      - serious
      - A 32-segment string with both trees on its middle sixteen taps, tap c at (8.5 + c)/32, and a full line-stage copy in each dither stage.
-     - ``benches/dither.sp``, figures ``dither.span_*_lsi``, ``dither.min_step_*_lsi`` and ``dither.curve_*_lsi`` at every corner; the planted DAC fault.
+     - ``benches/dither.sp``, figures ``dither.span_*_lsi``, ``dither.min_step_*_lsi`` and ``dither.curve_*_lsi`` at every corner; the DAC bit-order patch in tests/faults, which is not run while the monotonic rows are missed at some corners.
    * - S3
      - The INL budget does not close with a 1 ps tap offset.
      - serious
