@@ -104,6 +104,14 @@ The first dither stages copied a line stage but took their bias through a chain 
 
 With the coarse share of 0.67, the coarse dither curve falls at the slow corner: the STOP interval goes from 305 ps at code 0 to 280 ps at code 15, and the unit read in the same run is 53.5 ps against 47.1 ps in func (dither bench, coarse range alone). The operating point of the chain puts the STOP stage about 20 % below the slow line's coarse current at code 15 there, and at that current its delay no longer rises with the tap. The fine range and the other corners follow the tap. Not fixed yet: the share that keeps the coarse span above 0.8 at the fast corner is too low for the slow corner, so the chain's drift over the corners has to come down first.
 
+## First fired trigger after a code step
+
+After four blank triggers the first fired trigger at a new code reads 0.03 to 0.04 LSI short of the triggers that follow it after a one-code step, at every corner (dither bench, first-trigger errors). The dither stage's header and footer kick the local bias nodes of its chain when it switches, and the chain recovers with a time constant of about 10 ns, so a trigger fired right after another sees a different bias than one fired after blanks. This turns a one-code step into a step down at the fast corner in both ranges. Not fixed yet: the chain needs a lower impedance at those nodes, or the blank count has to cover the recovery.
+
+## Larger time steps to shorten the benches
+
+The whole-core benches run with a 10 ps maximum step. Letting ngspice choose longer steps between edges shortened func from 18 to 11.5 minutes at typ, but moved the fine INL from 0.10 to 0.15 LSI, and on the array bench a 50 ps step read a unit of 7.7 ps against 9.2 ps; the step control does not place enough points on the starved edges. The benches keep the 10 ps step.
+
 ## Mismatch bench too long for CI
 
 Timing each tile in a run of its own, injected from the tile before it, took nine transients a range and about 2.5 minutes of one core a sample, so the 30-sample rows alone needed about 75 core-minutes. With the OR trees every tap can be selected at once, so the bench now times every tile in two loop runs a range, reading each tile's tap path at its own tap output. The cost is a systematic part in the tile-to-tile figures, because each tile is timed at a different distance from the injection.
