@@ -3,8 +3,8 @@
 .subckt tig_trigbuf vdd vss trig fire vbnf vbpf tb fl flb en win
 
 * delay line input
-xmin ti trig vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmip ti trig vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmin ti trig vss vss sg13_lv_nmos w=1u l=0.13u
+xmip ti trig vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * window delay, four inverters starved from the fast line bias
 * headers and footers have the lengths of the line starving devices and an eighth
@@ -37,17 +37,20 @@ xmcd4 vss d4 vss vss sg13_lv_nmos w=1u l=0.5u
 xmdtn dt d4 vss vss sg13_lv_nmos w=1u l=0.13u
 xmdtp dt d4 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* flush, released while trig or its delayed copy is high
-* trig drives the fl pull-down directly, so that the flush lets go one gate after
-* the trigger, and the wide pmos stack starts it quickly on 16 gates and 30 fF
-xmfln1 fl trig vss vss sg13_lv_nmos w=4u l=0.13u
-xmfln2 fl dt vss vss sg13_lv_nmos w=1u l=0.13u
-xmflp1 flp dt vdd vdd sg13_lv_pmos w=8u l=0.13u
-xmflp2 fl trig flp vdd sg13_lv_pmos w=8u l=0.13u
+* flush, fl = nor(trig, dt) as a nand of the complements and a wide inverter
+* while fl and flb slew, every line node's flush device fights its starved driver,
+* so both are driven hard: about 0.1 ns edges at typ against 0.3 ns from one nor gate
+* the pmos on ti is wide, because it releases the flush after the trigger rises
+xmfyn1 y ti ym vss sg13_lv_nmos w=3u l=0.13u
+xmfyn2 ym dtb vss vss sg13_lv_nmos w=3u l=0.13u
+xmfyp1 y ti vdd vdd sg13_lv_pmos w=6u l=0.13u
+xmfyp2 y dtb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmfln fl y vss vss sg13_lv_nmos w=8u l=0.13u
+xmflp fl y vdd vdd sg13_lv_pmos w=20u ng=2 l=0.13u
 
 * flb driver for 16 gates and 30 fF
-xmfbn flb fl vss vss sg13_lv_nmos w=3u l=0.13u
-xmfbp flb fl vdd vdd sg13_lv_pmos w=8u l=0.13u
+xmfbn flb fl vss vss sg13_lv_nmos w=10u l=0.13u
+xmfbp flb fl vdd vdd sg13_lv_pmos w=16u ng=2 l=0.13u
 
 * sequencer clock, for a few clock pins and their wire
 xmwin win fl vss vss sg13_lv_nmos w=1u l=0.13u

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each finding below has its failing case, its severity, the fix taken, and the test or run that covers it. A second review of the plan added cases C1 to C6, and a review of the revised bias chains added cases V1 to V6. Where a test comes in later work, the row says so.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each finding below has its failing case, its severity, the fix taken, and the test or run that covers it. A second review of the plan added cases C1 to C6, a review of the revised bias chains added cases V1 to V6, and a review of the two-stage flush driver added cases W1 to W4. Where a test comes in later work, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +242,23 @@ After the first circuits, the plan's tile was revised to a short stage, and a re
      - minor
      - Every ratio is a count of identical units: 12 for the fast line, 9 (fine) and 5 (coarse) for the slow line.
      - ``benches/range.sp``, figures ``range.ratio_*``.
+   * - W1
+     - The two-stage flush driver recovers 0.085 mW of the 0.27 mW or more that the power row needs, so power still misses 0.6 mW at typ in both ranges, before the sequencer.
+     - serious
+     - Open. The flush fight was the part of the array's power that sizing could remove without touching the matching; the rest is line-node charge set by the stage mismatch row, and doc/power.md shows the row out of reach with this tile. Switches that cut the starved current during the flush and smaller flush devices were measured and not kept (doc/failures.md).
+     - ``benches/power.sp``, figures ``power.fine_mw`` and ``power.coarse_mw`` at typ; ``make power-breakdown`` (outside CI). Listed in signoff/pending.
+   * - W2
+     - The saving was read in the fine range only, on a copy of the bench with one supply per block, so the coarse range and the sequencer clocked by the moved window were not checked.
+     - moderate
+     - Both ranges were read on the power bench, where the d_cosim sequencer is clocked by the fine core's window, and func was rerun at every corner.
+     - ``benches/power.sp`` at typ, both ranges; ``benches/func.sp`` at every corner.
+   * - W3
+     - The NAND stage drives about 28 µm of inverter gate from 2 µm PMOS, and ti and dtb gain its load, so the flush is released late and the bus edge comes later in the window at the slow corner.
+     - minor
+     - The ti inverter was doubled and the NAND's PMOS on ti widened to 6u. The bus edge follows the trigger by 0.31 ns at typ and 0.48 ns at the slow corner (0.28 and 0.42 ns with the old NOR), and the coarse k = 8 STOP edge at code 15 and 45 % duty leaves 0.74 ns before the enable closes at the slow corner. The engage side through dtb was left as it was.
+     - ``benches/window.sp``, figures ``window.trig_to_bus_ps`` and ``window.margin_ps`` at every corner; ``benches/func.sp`` at 45 % duty.
+   * - W4
+     - Sharp flush edges raise the core's peak supply current when the window closes, at the moment the selects and the code change.
+     - minor
+     - Reported, not mitigated: 13.0 mA at typ and 18.3 mA at the fast corner against 8.2 and 11.4 mA with the old NOR (ideal supply). Supply and ground resistance are not modelled yet; func's INL and pair rows are met at every corner.
+     - ``benches/window.sp``, figure ``window.flush_peak_ma`` at every corner.

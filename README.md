@@ -123,8 +123,9 @@ Wall time of one run of each bench in the run that made the results above, on 8 
 | range (two transients of 260 ns) | typ, slow, fast | about 2 to 3 min |
 | power (255 ns at a 50 ps step) | typ | about 8 min |
 | jitter (.dc, .noise, short transient) | typ, slow, fast | under 1 min |
+| window (13 ns, coarse k = 8 at code 15, 45 % duty) | typ, slow, fast | about 1 min |
 | array (tig_array alone, 10 ns) | typ, slow, fast | about 40 s |
-| planted range-steering fault (func again) | typ, slow, fast | about 20 min |
+| planted range-steering fault (array bench again, signoff/tig_array.toml) | typ, slow, fast | about 40 s |
 | power breakdown | outside CI | about 8 min |
 | floor | outside CI | about 1 min |
 
@@ -135,6 +136,7 @@ The whole CI run took 80 minutes of wall time and 390 minutes of CPU time, above
 - doc/tile.md: the Vernier tile, its sizing and its taps.
 - doc/floor.md: the stage floor and the line currents.
 - doc/mismatch.md: the stage mismatch by device group.
+- doc/power.md: the supply power by block and why the power row is out of reach with this tile.
 - doc/design_review.rst: the review findings and the test that covers each.
 - doc/failures.md: design failures met so far, with cause and fix.
 - benches/measure/README.md: the measurement code and its figures.

@@ -24,6 +24,12 @@ The first power run read 0.70 mW (fine) and 0.68 mW (coarse) at typical without 
 
 The short tile and its taps read 0.95 mW (fine) at typical without the sequencer. A copy of the power bench with each block of the fine core on a supply of its own (200 MHz, 50 ns window, the same sequencer drive) splits it as follows: tig_array 0.51 mW, tig_trigbuf 0.18 mW, the two tig_vcd stages 0.14 mW, tig_bias 0.08 mW, the output buffers 0.04 mW and tig_dac nothing. The array's share is the charge of the sixteen line stages, each switched and flushed once a fired trigger because the edge runs the whole loop whatever the tap, with the sense gates, flush devices and link wire on every node; the trigger buffer's share is the flush nets and the window delay, which switch on every trigger. Reaching 0.6 mW needs lighter line nodes (smaller sense gates and flush devices) and a lighter flush net, which changes the tile's matching and its floor; it is not done yet.
 
+## Flush fight while the flush nets slew
+
+With the tile sized, the flush phase took about two thirds of the array's energy a trigger. fl came from one NOR gate with two 8u PMOS in series and rose over 0.33 ns (10 to 90 %, typ), and flb followed through a 3u NMOS. While both slewed, each of the 32 line nodes had its flush device half on against a starved driver at about 400 µA, and the array drew up to 7.7 mA for a quarter of a nanosecond. fl is now a NAND of the complements (trig or dt) followed by a wide inverter, and flb a wide inverter from fl, so both edges take about 0.1 ns at typ. The fine core's power at typ fell from 0.952 to 0.871 mW, with the array at 0.39 mW against 0.51 and the trigger buffer at 0.22 against 0.19 (power-breakdown bench). The flush is now released three gates after the trigger instead of one. A wide PMOS on the trigger's complement keeps that short: the bus edge comes 0.31 ns after trig at typ and 0.48 ns at the slow corner, against 0.28 and 0.42 ns before. The coarse k = 8 STOP edge at code 15 and 45 % duty leaves 0.74 ns before the enable closes at the slow corner, against 0.79 ns before (window-margin deck outside CI). The peak supply current of the core during the flush rose from 8 to 13 mA at typ and from 11 to 19 mA at the fast corner.
+
+Two other changes aimed at the same fight were measured and not kept. Flush devices of 3u and 1.5u (against 4.5u and 2u) saved a further 0.02 mW but carry only about twice the starved current, below the four times of the plan. A switch in series with each line's starving device, off while the flush is on, ended the fight, but its gate load on fl and flb cost more than it saved (0.873 mW in all), and its resistance took the fine unit from 9.2 to 6.1 ps at typ and 4.7 ps at the fast corner (array bench).
+
 ## Unit from the floor-bench slope
 
 The slow-line ratios set from the bare floor chain gave a 16 ps fine unit and about 200 ps coarse unit on the array. The array's wire and bus loads raise the current-controlled part of the delay. The fix was to take the slope from the array itself (about 47 ps times I_fast / I_slow - 1) and resize the slow-line diodes.
@@ -106,7 +112,16 @@ With the coarse share of 0.67, the coarse dither curve falls at the slow corner:
 
 ## First fired trigger after a code step
 
-After four blank triggers the first fired trigger at a new code reads 0.03 to 0.04 LSI short of the triggers that follow it after a one-code step, at every corner (dither bench, first-trigger errors). The dither stage's header and footer kick the local bias nodes of its chain when it switches, and the chain recovers with a time constant of about 10 ns, so a trigger fired right after another sees a different bias than one fired after blanks. This turns a one-code step into a step down at the fast corner in both ranges. Not fixed yet: the chain needs a lower impedance at those nodes, or the blank count has to cover the recovery.
+After four blank triggers the first fired trigger at a new code reads 0.03 to 0.04 LSI short of the triggers that follow it after a one-code step, at every corner (dither bench, first-trigger errors). Copies of the dither bench with other blank counts, run outside CI in the fine range at typ, read as follows (the four-blank line is from the CI run of 9903d77):
+
+| Blanks | Error after a one-code step (LSI) | Error after an eight-code step (LSI) | Least step of the curve (LSI) | Span (LSI) |
+|---|---|---|---|---|
+| 1 | -0.068 | 0.293 | -0.025 | 0.854 |
+| 2 | -0.049 | 0.253 | -0.015 | 0.895 |
+| 4 | -0.039 | 0.096 | 0.030 | 0.953 |
+| 8 | -0.019 | -0.007 | 0.029 | 0.941 |
+
+The eight-code step settles to about an eighth of a dither step (0.008 LSI) only after eight blanks (40 ns), so the string and the local chain settle with time constants of 10 to 20 ns. The one-code error falls more slowly and still reads -0.019 LSI after eight blanks, which fits a stage that kicks its own bias nodes when it switches: a trigger fired right after another sees a different bias from one fired after a rest. With the sequencer's two blanks the fine curve steps down. Not fixed yet: the chain needs lower impedance at those nodes and a faster tap, since a blank count that covers the settling (more than eight) would add a quarter or more to every record.
 
 ## Larger time steps to shorten the benches
 
