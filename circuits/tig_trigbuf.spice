@@ -37,20 +37,21 @@ xmcd4 vss d4 vss vss sg13_lv_nmos w=1u l=0.5u
 xmdtn dt d4 vss vss sg13_lv_nmos w=1u l=0.13u
 xmdtp dt d4 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* flush, fl = nor(trig, dt) as a nand of the complements and a wide inverter
-* while fl and flb slew, every line node's flush device fights its starved driver,
-* so both are driven hard: about 0.1 ns edges at typ against 0.3 ns from one nor gate
-* the pmos on ti is wide, because it releases the flush after the trigger rises
+* flush, fl = nor(trig, dt) as a nand of the complements and an inverter
+* the engage edges are hard (about 0.1 ns at typ), because every line node's flush
+* device fights its starved driver until they end; the release edges stay as slow as
+* the old nor's, because sharper ones raised the stage spread along the loop
+* the wide pmos on ti starts the release soon after the trigger rises
 xmfyn1 y ti ym vss sg13_lv_nmos w=3u l=0.13u
 xmfyn2 ym dtb vss vss sg13_lv_nmos w=3u l=0.13u
 xmfyp1 y ti vdd vdd sg13_lv_pmos w=6u l=0.13u
 xmfyp2 y dtb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmfln fl y vss vss sg13_lv_nmos w=8u l=0.13u
+xmfln fl y vss vss sg13_lv_nmos w=4u l=0.13u
 xmflp fl y vdd vdd sg13_lv_pmos w=20u ng=2 l=0.13u
 
 * flb driver for 16 gates and 30 fF
 xmfbn flb fl vss vss sg13_lv_nmos w=10u l=0.13u
-xmfbp flb fl vdd vdd sg13_lv_pmos w=16u ng=2 l=0.13u
+xmfbp flb fl vdd vdd sg13_lv_pmos w=8u l=0.13u
 
 * sequencer clock, for a few clock pins and their wire
 xmwin win fl vss vss sg13_lv_nmos w=1u l=0.13u
