@@ -116,7 +116,7 @@ After the first circuits, the plan's tile was revised to a short stage, and a re
      - Neither START option of a full-copy dither stage gives the span (2.0 units, or a 0.12 LSI bow).
      - serious
      - A 32-segment string with both trees on its middle sixteen taps, tap c at (8.5 + c)/32, and a full line-stage copy in each dither stage.
-     - ``benches/dither.sp``, figures ``dither.span_*_lsi``, ``dither.min_step_*_lsi`` and ``dither.curve_*_lsi`` at every corner; the DAC bit-order patch in tests/faults, which is not run while the monotonic rows are missed at some corners.
+     - ``benches/dither.sp``, figures ``dither.span_*_lsi``, ``dither.min_step_*_lsi`` and ``dither.curve_*_lsi`` at every corner; the DAC bit-order patch in tests/faults, which is not run, because the dither bench that catches it would add about 40 minutes to CI after the spec runs.
    * - S3
      - The INL budget does not close with a 1 ps tap offset.
      - serious
@@ -220,8 +220,8 @@ After the first circuits, the plan's tile was revised to a short stage, and a re
    * - V2
      - The copy chain of the dither stage gains differently at the two string ends, because its 1:4 NMOS mirror and the replica sinks run at other drain voltages than the line's sinks; the coarse span reads 0.77 at the fast corner.
      - serious
-     - Open in part. The mirror is 1:8 from an input at an eighth of the line current, and its gain is set from the span (0.77 of the line current in the fine range, 0.67 in the coarse range through a unit steered by the range pin). The fine span reads 0.95, 1.11 and 0.83 at typ, slow and fast, the coarse span 0.90 at typ and 0.82 at fast; the coarse range fails at the slow corner, where the dither stage no longer follows the tap.
-     - ``benches/dither.sp``, figures ``dither.span_*_lsi`` at every corner; dither_span_coarse is listed in signoff/pending.
+     - Open in part. The mirror is 1:8 from an input at an eighth of the line current, and its gain is set from the span (0.77 of the line current in the fine range, 0.67 in the coarse range through a unit steered by the range pin). The fine span reads 0.94, 1.12 and 0.88 at typ, slow and fast, the coarse span 0.90, 1.03 and 0.83, all met since the flush engages with sharp edges; the chain's drift over the corners is still there, and the coarse curve's least step is only 0.0001 LSI at the slow and fast corners.
+     - ``benches/dither.sp``, figures ``dither.span_*_lsi`` and ``dither.min_step_*_lsi`` at every corner.
    * - V3
      - Four 1u/1u replica diodes at each string end give a fine span sigma of 0.12 over mismatch, because the end difference is only 17 mV.
      - serious
@@ -230,7 +230,7 @@ After the first circuits, the plan's tile was revised to a short stage, and a re
    * - V4
      - The dither stage cannot follow a code step within one 5 ns trigger period: the tap sits behind up to 320 kohm of string and the copy chain adds its own poles.
      - serious
-     - Open. The string is four times lower in resistance (about 280 kohm in all) and the local stacks are shorter, but the first fired trigger after four blanks still reads -0.033 to -0.042 LSI from the settled value after a one-code step, because the stage kicks its own bias nodes when it switches and the chain recovers in about 10 ns; the blank count has not been set from these errors.
+     - Open. The string is four times lower in resistance (about 280 kohm in all) and the local stacks are shorter, but the first fired trigger after four blanks still reads -0.030 to -0.049 LSI from the settled value after a one-code step. Copies of the bench with 1, 2 and 8 blanks read -0.068, -0.049 and -0.019 LSI (fine, typ), and the eight-code step settles to an eighth of a dither step only after eight blanks, so the string and chain settle over 10 to 20 ns and the stage's own kick leaves a floor; no count up to eight meets the plan's eighth of a step, and the blank count has not been set.
      - ``benches/dither.sp``, figures ``dither.step1_error_*_lsi`` and ``dither.step8_error_*_lsi``; listed in signoff/pending (blanks).
    * - V5
      - At the slow corner the header stack leaves its NMOS sink only 0.26 V, and the fast line loses 4.9 % of its current.
@@ -255,10 +255,10 @@ After the first circuits, the plan's tile was revised to a short stage, and a re
    * - W3
      - The NAND stage drives about 28 µm of inverter gate from 2 µm PMOS, and ti and dtb gain its load, so the flush is released late and the bus edge comes later in the window at the slow corner.
      - minor
-     - The ti inverter was doubled and the NAND's PMOS on ti widened to 6u. The bus edge follows the trigger by 0.31 ns at typ and 0.48 ns at the slow corner (0.28 and 0.42 ns with the old NOR), and the coarse k = 8 STOP edge at code 15 and 45 % duty leaves 0.74 ns before the enable closes at the slow corner. The engage side through dtb was left as it was.
-     - ``benches/window.sp``, figures ``window.trig_to_bus_ps`` and ``window.margin_ps`` at every corner; ``benches/func.sp`` at 45 % duty.
+     - The ti inverter was doubled and the NAND's PMOS on ti widened to 6u. The release edges of fl and flb were then kept as slow as the old NOR's, because sharp ones raised the stage spread along the loop. The bus edge follows the trigger by 0.41 ns at typ and 0.62 ns at the slow corner (0.28 and 0.42 ns with the old NOR), and the coarse k = 8 STOP edge at code 15 and 45 % duty leaves 0.60 ns before the enable closes at the slow corner, against the plan's 0.3 ns. The engage side through dtb was left as it was.
+     - ``benches/window.sp`` (outside CI), figures ``window.trig_to_bus_ps`` and ``window.margin_ps`` at every corner; ``benches/func.sp`` at 45 % duty.
    * - W4
      - Sharp flush edges raise the core's peak supply current when the window closes, at the moment the selects and the code change.
      - minor
-     - Reported, not mitigated: 13.0 mA at typ and 18.3 mA at the fast corner against 8.2 and 11.4 mA with the old NOR (ideal supply). Supply and ground resistance are not modelled yet; func's INL and pair rows are met at every corner.
-     - ``benches/window.sp``, figure ``window.flush_peak_ma`` at every corner.
+     - Reported, not mitigated: 13.0 mA at typ and 19.0 mA at the fast corner against 8.2 and 11.4 mA with the old NOR (ideal supply). Supply and ground resistance are not modelled yet.
+     - ``benches/window.sp`` (outside CI), figure ``window.flush_peak_ma`` at every corner; the func rows at every corner.

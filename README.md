@@ -19,51 +19,51 @@ Each line stage is a NOR (loop input and inject input) and an inverter, each sta
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (the array is not drawn yet), at typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 105 C), iref 10 uA. All come from one `bash .ci/run` of revision 9903d77 in a fresh clone with an empty HOME, which ran `signoff run` on signoff/tig.toml and signoff/tig_array.toml; the mismatch sigma over mean is the row's own figure, and the pooled sigmas are computed from the 30 samples' printed figures. No figure comes from an extracted layout or from the model, since neither exists yet.
+Every figure below is from the schematic with estimated wire loads (the array is not drawn yet), at typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 105 C), iref 10 uA. All come from one `bash .ci/run` of revision 9f128aa in a fresh clone with an empty HOME, which ran `signoff run` on signoff/tig.toml and signoff/tig_array.toml; the mismatch sigma over mean is the row's own figure, and the pooled sigmas are computed from the 30 samples' printed figures. No figure comes from an extracted layout or from the model, since neither exists yet.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| unit_fine (ps) | 7 to 13 | 9.24 | 10.99 | 7.60 | met |
-| unit_coarse (ps) | 28 to 52 | 41.0 | 47.2 | 33.8 | met |
+| unit_fine (ps) | 7 to 13 | 9.22 | 10.96 | 7.56 | met |
+| unit_coarse (ps) | 28 to 52 | 40.9 | 47.0 | 33.8 | met |
 | func_pairs | 0 | 0 | 0 | 0 | met |
-| func_inl_fine (LSI) | 0.25 | 0.094 | 0.082 | 0.096 | met |
-| func_inl_coarse (LSI) | 0.25 | 0.086 | 0.038 | 0.066 | met |
-| sweep_inl_fine (LSI, 2 samples) | 0.25 | 0.190, 0.165 | | | met |
-| sweep_inl_coarse (LSI, 2 samples) | 0.25 | 0.150, 0.159 | | | met |
+| func_inl_fine (LSI) | 0.25 | 0.080 | 0.086 | 0.101 | met |
+| func_inl_coarse (LSI) | 0.25 | 0.086 | 0.040 | 0.064 | met |
+| sweep_inl_fine (LSI, 2 samples) | 0.25 | 0.248, 0.231 | | | met |
+| sweep_inl_coarse (LSI, 2 samples) | 0.25 | 0.210, 0.117 | | | met |
 | sweep_pairs (2 samples) | 0 | 0, 0 | | | met |
-| stage_mismatch_fine (sigma/mean, 30 samples) | 0.15 | 0.126 | | | met |
-| stage_mismatch_coarse (sigma/mean, 30 samples) | 0.15 | 0.034 | | | met |
-| dither_span_fine (LSI) | 0.8 to 1.2 | 0.953 | 1.112 | 0.830 | met |
-| dither_span_coarse (LSI) | 0.8 to 1.2 | 0.902 | -0.493 | 0.820 | missed at slow |
-| dither_monotonic_fine (LSI) | at least 0 | 0.030 | 0.015 | -0.011 | missed at fast |
-| dither_monotonic_coarse (LSI) | at least 0 | 0.006 | -0.141 | -0.011 | missed at slow and fast |
+| stage_mismatch_fine (sigma/mean, 30 samples) | 0.15 | 0.136 | | | met |
+| stage_mismatch_coarse (sigma/mean, 30 samples) | 0.15 | 0.037 | | | met |
+| dither_span_fine (LSI) | 0.8 to 1.2 | 0.936 | 1.116 | 0.883 | met |
+| dither_span_coarse (LSI) | 0.8 to 1.2 | 0.903 | 1.034 | 0.828 | met |
+| dither_monotonic_fine (LSI) | at least 0 | 0.0077 | 0.0177 | 0.0236 | met |
+| dither_monotonic_coarse (LSI) | at least 0 | 0.0136 | 0.00008 | 0.00007 | met, with no margin at slow and fast |
 | range_settle_to_coarse (ns) | 200 | 123 | 110 | 149 | met |
 | range_settle_to_fine (ns) | 200 | 95 | 84 | 117 | met |
-| power_fine (mW) | 0.6 | 0.952 | | | missed, sequencer not included |
-| power_coarse (mW) | 0.6 | 0.930 | | | missed, sequencer not included |
-| jitter_fine (ps, stretch) | 1 | 0.65 | 0.76 | 0.59 | met, estimate from .noise |
-| array_unit_fine (ps, tig_array alone) | 7 to 13 | 9.19 | 10.97 | 7.62 | met on the schematic; the row waits for the drawn array |
+| power_fine (mW) | 0.6 | 0.859 | | | missed, sequencer not included; out of reach with this tile (doc/power.md) |
+| power_coarse (mW) | 0.6 | 0.846 | | | missed, as power_fine |
+| jitter_fine (ps, stretch) | 1 | 0.64 | 0.76 | 0.59 | met, estimate from .noise |
+| array_unit_fine (ps, tig_array alone) | 7 to 13 | 9.23 | 10.95 | 7.52 | met on the schematic; the row waits for the drawn array |
 | model_*, logic_* | | | | | not built |
 
 Figures printed beside the rows by the same run (typ unless stated):
 
 | Figure | Fine | Coarse |
 |---|---|---|
-| tile 4 stage difference, mean over 30 samples (ps) | 9.99 | 44.12 |
-| tile-to-tile sigma of the stage difference, pooled (ps) | 1.28 | 1.74 |
-| sigma of the sample's mean stage difference (ps) | 0.41 | 0.62 |
-| fast and slow line stage sigma, pooled (ps) | 1.22, 1.41 | 1.22, 2.09 |
-| tap offset sigma, pooled (ps) | 0.96 | 1.74 |
-| tap parity, sigma over samples (ps) | 0.59 | 0.68 |
-| shortest interval parts, sigma (ps): line, tap, dither stages, output buffers | 1.69, 2.53, 4.10, 1.14 | 1.78, 2.57, 5.02, 1.14 |
-| shortest interval, func at typ, slow, fast (ps) | 41.5, 59.9, 31.0 | 68.0, 80.7, 53.4 |
-| shortest interval, sweep samples 1 and 2 (ps) | 39.8, 31.5 | 64.4, 66.4 |
-| dither curve, typ, slow, fast (LSI) | 0.030, 0.055, 0.063 | 0.050, 0.230, 0.062 |
-| first-trigger error after a 1-code step, typ, slow, fast (LSI) | -0.039, -0.042, -0.033 | -0.041, -0.032, -0.038 |
-| first-trigger error after an 8-code step, typ, slow, fast (LSI) | 0.096, 0.172, 0.086 | 0.109, 0.139, 0.094 |
+| tile 4 stage difference, mean over 30 samples (ps) | 9.72 | 43.73 |
+| tile-to-tile sigma of the stage difference, pooled (ps) | 1.31 | 1.78 |
+| sigma of the sample's mean stage difference (ps) | 0.35 | 0.51 |
+| fast and slow line stage sigma, pooled (ps) | 1.26, 1.43 | 1.26, 2.14 |
+| tap offset sigma, pooled (ps) | 1.01 | 1.83 |
+| tap parity, sigma over samples (ps) | 0.71 | 0.83 |
+| shortest interval parts, sigma (ps): line, tap, dither stages, output buffers | 1.46, 2.92, 3.53, 0.94 | 1.60, 3.04, 4.38, 0.94 |
+| shortest interval, func at typ, slow, fast (ps) | 41.4, 59.9, 31.0 | 68.0, 80.9, 53.6 |
+| shortest interval, sweep samples 1 and 2 (ps) | 35.1, 40.4 | 61.8, 63.3 |
+| dither curve, typ, slow, fast (LSI) | 0.051, 0.052, 0.032 | 0.043, 0.066, 0.052 |
+| first-trigger error after a 1-code step, typ, slow, fast (LSI) | -0.030, -0.039, -0.030 | -0.045, -0.049, -0.037 |
+| first-trigger error after an 8-code step, typ, slow, fast (LSI) | 0.103, 0.166, 0.088 | 0.103, 0.141, 0.098 |
 | line current ratio, slow over fast, typ, slow, fast | 0.766, 0.769, 0.764 | 0.445, 0.450, 0.441 |
 
-The tile-to-tile figures hold a systematic part as well as mismatch, because the mismatch bench times each tile at a different distance from the injection (doc/mismatch.md). The line biases come from diode stacks of the starving devices' own type and length, so the line currents move by only -5 % and +2 % over the corners and every unit row is met. The dither stages follow the tap in the fine range at every corner, but their first fired trigger after a code step has not settled, and at the slow corner the coarse dither stage no longer follows the tap (doc/failures.md).
+The mismatch samples differ from those of earlier runs, because the kit draws them in netlist order and tig_trigbuf gained devices. The sweep INL (fine) read 0.19 and 0.17 LSI with the earlier draws and reads 0.25 and 0.23 LSI with these, so the row has little margin; the mismatch bench without mismatch reads the same line stage spread as before the flush change, which points to the draw. The tile-to-tile figures hold a systematic part as well as mismatch, because the mismatch bench times each tile at a different distance from the injection: without mismatch the same bench reads 0.86 ps (fast) and 1.03 ps (slow, fine) of line stage spread (doc/mismatch.md). The line biases come from diode stacks of the starving devices' own type and length, so the line currents move by only -5 % and +2 % over the corners and every unit row is met. The dither rows are met at every corner since the flush engages with sharp edges, but the coarse curve's least step is only 0.0001 LSI at the slow and fast corners, and the first fired trigger after a code step has not settled (doc/failures.md).
 
 The rows not met, and every part not built yet, stand in `signoff/pending`, which CI prints.
 
@@ -116,20 +116,20 @@ Wall time of one run of each bench in the run that made the results above, on 8 
 
 | Bench | Runs in CI | Time of one run |
 |---|---|---|
-| func (fine and coarse core in one run, 165 ns) | typ, slow, fast | about 25 min |
-| sweep (fine and coarse core, 188 ns at 250 MHz) | typ, 2 samples | about 30 min |
-| dither (two transients of 463 ns, fine and coarse) | typ, slow, fast | about 35 min |
-| mismatch (three transients a range) | typ, 30 samples | about 2 to 3 min |
-| range (two transients of 260 ns) | typ, slow, fast | about 2 to 3 min |
-| power (255 ns at a 50 ps step) | typ | about 8 min |
+| func (fine and coarse core in one run, 165 ns) | typ, slow, fast | about 22 min |
+| sweep (fine and coarse core, 188 ns at 250 MHz) | typ, 2 samples | about 28 min |
+| dither (two transients of 463 ns, fine and coarse) | typ, slow, fast | about 40 min |
+| mismatch (three transients a range) | typ, 30 samples | about 2.5 min |
+| range (two transients of 260 ns) | typ, slow, fast | about 2 min |
+| power (255 ns at a 50 ps step) | typ | about 10 min |
 | jitter (.dc, .noise, short transient) | typ, slow, fast | under 1 min |
-| window (13 ns, coarse k = 8 at code 15, 45 % duty) | typ, slow, fast | about 1 min |
-| array (tig_array alone, 10 ns) | typ, slow, fast | about 40 s |
-| planted range-steering fault (array bench again, signoff/tig_array.toml) | typ, slow, fast | about 40 s |
-| power breakdown | outside CI | about 8 min |
+| window (13 ns, coarse k = 8 at code 15, 45 % duty) | outside CI | about 1 min |
+| array (tig_array alone, 10 ns) | typ, slow, fast | about 30 s |
+| planted range-steering fault (array bench again, signoff/tig_array.toml) | typ, slow, fast | about 30 s |
+| power breakdown | outside CI | about 5 min |
 | floor | outside CI | about 1 min |
 
-The whole CI run took 80 minutes of wall time and 390 minutes of CPU time, above the 30-minute aim; this is listed in signoff/pending.
+The whole CI run took 65 minutes of wall time and 329 minutes of CPU time, above the 30-minute aim; this is listed in signoff/pending. In that run the dither bench started only when func had ended, 22 minutes in, and the two in series set the length of the run.
 
 ## Documents
 

@@ -26,7 +26,11 @@ The short tile and its taps read 0.95 mW (fine) at typical without the sequencer
 
 ## Flush fight while the flush nets slew
 
-With the tile sized, the flush phase took about two thirds of the array's energy a trigger. fl came from one NOR gate with two 8u PMOS in series and rose over 0.33 ns (10 to 90 %, typ), and flb followed through a 3u NMOS. While both slewed, each of the 32 line nodes had its flush device half on against a starved driver at about 400 µA, and the array drew up to 7.7 mA for a quarter of a nanosecond. fl is now a NAND of the complements (trig or dt) followed by a wide inverter, and flb a wide inverter from fl, so both edges take about 0.1 ns at typ. The fine core's power at typ fell from 0.952 to 0.871 mW, with the array at 0.39 mW against 0.51 and the trigger buffer at 0.22 against 0.19 (power-breakdown bench). The flush is now released three gates after the trigger instead of one. A wide PMOS on the trigger's complement keeps that short: the bus edge comes 0.31 ns after trig at typ and 0.48 ns at the slow corner, against 0.28 and 0.42 ns before. The coarse k = 8 STOP edge at code 15 and 45 % duty leaves 0.74 ns before the enable closes at the slow corner, against 0.79 ns before (window-margin deck outside CI). The peak supply current of the core during the flush rose from 8 to 13 mA at typ and from 11 to 19 mA at the fast corner.
+With the tile sized, the flush phase took about two thirds of the array's energy a trigger. fl came from one NOR gate with two 8u PMOS in series and rose over 0.33 ns (10 to 90 %, typ), and flb followed through a 3u NMOS. While both slewed, each of the 32 line nodes had its flush device half on against a starved driver at about 400 µA, and the array drew up to 7.7 mA for a quarter of a nanosecond. fl is now a NAND of the complements (trig or dt) followed by an inverter whose PMOS is wide, and flb an inverter with a wide NMOS, so both engage edges take about 0.1 ns at typ. Power at typ fell from 0.952 to 0.859 mW (fine) and from 0.930 to 0.846 mW (coarse) on the power bench (CI runs of 9903d77 and 9f128aa), with the array at 0.39 mW against 0.51 and the trigger buffer at 0.21 against 0.19 (power-breakdown bench, fine).
+
+The first cut drove the release edges as hard as the engage edges. Without mismatch, the mismatch bench then read a tile-to-tile spread of 0.99 ps (fast line) and 1.20 ps (slow line, fine) against 0.88 and 1.04 ps before, a systematic spread along the loop that came with the faster release. With mismatch, the CI run of that cut (fb71962) read a fine stage mismatch of 0.134 and a sweep INL of 0.255 LSI in its first sample, over the 0.25 limit. The release edges are now as slow as the old NOR's, which brings the spread back to 0.86 and 1.03 ps. The final netlist draws the same samples as that cut and reads 0.136 and 0.248 LSI (CI run of 9f128aa), so most of the rise against the earlier 0.126 and 0.190 comes with the new draws, and the sweep row now has almost no margin. The release takes three gates instead of one, so the bus edge comes 0.41 ns after trig at typ and 0.62 ns at the slow corner, against 0.28 and 0.42 ns before, and the coarse k = 8 STOP edge at code 15 and 45 % duty leaves 0.60 ns before the enable closes at the slow corner, against 0.79 ns (window bench, outside CI). The peak supply current of the core during the flush rose from 8 to 13 mA at typ and from 11 to 19 mA at the fast corner.
+
+Any change in the number or order of devices draws new mismatch samples, because the kit's Gaussian draws follow the netlist. Two netlists' sample figures therefore differ by sampling as well as by design, and the mismatch bench without mismatch (`signoff sim signoff/tig.toml mismatch --samples 0`) shows the design's own part.
 
 Two other changes aimed at the same fight were measured and not kept. Flush devices of 3u and 1.5u (against 4.5u and 2u) saved a further 0.02 mW but carry only about twice the starved current, below the four times of the plan. A switch in series with each line's starving device, off while the flush is on, ended the fight, but its gate load on fl and flb cost more than it saved (0.873 mW in all), and its resistance took the fine unit from 9.2 to 6.1 ps at typ and 4.7 ps at the fast corner (array bench).
 
@@ -108,11 +112,11 @@ The first dither stages copied a line stage but took their bias through a chain 
 
 ## Coarse dither falling at the slow corner
 
-With the coarse share of 0.67, the coarse dither curve falls at the slow corner: the STOP interval goes from 305 ps at code 0 to 280 ps at code 15, and the unit read in the same run is 53.5 ps against 47.1 ps in func (dither bench, coarse range alone). The operating point of the chain puts the STOP stage about 20 % below the slow line's coarse current at code 15 there, and at that current its delay no longer rises with the tap. The fine range and the other corners follow the tap. Not fixed yet: the share that keeps the coarse span above 0.8 at the fast corner is too low for the slow corner, so the chain's drift over the corners has to come down first.
+With the coarse share of 0.67, the coarse dither curve fell at the slow corner: the STOP interval went from 305 ps at code 0 to 280 ps at code 15, and the unit read in the same run was 53.5 ps against 47.1 ps in func (dither bench, coarse range alone). The operating point of the chain puts the STOP stage about 20 % below the slow line's coarse current at code 15 there, which was taken for the cause. With the two-stage flush driver, whose engage edges take about 0.1 ns, the coarse curve follows the tap at the slow corner again (span 1.03) and every dither row is met at every corner (CI run of 9f128aa), with nothing in the dither chain changed, so the chain's current was not the cause. Whether the slow flush disturbed the dither stages through the bias lines during the fight or through their reset, which follows the flushed tap outputs, was not separated. The coarse curve's least step is only 0.0001 LSI at the slow and fast corners, so the row has no margin there.
 
 ## First fired trigger after a code step
 
-After four blank triggers the first fired trigger at a new code reads 0.03 to 0.04 LSI short of the triggers that follow it after a one-code step, at every corner (dither bench, first-trigger errors). Copies of the dither bench with other blank counts, run outside CI in the fine range at typ, read as follows (the four-blank line is from the CI run of 9903d77):
+After four blank triggers the first fired trigger at a new code reads 0.03 to 0.05 LSI short of the triggers that follow it after a one-code step, at every corner (dither bench, first-trigger errors, CI run of 9f128aa). Copies of the dither bench with other blank counts, run outside CI in the fine range at typ, read as follows (the four-blank line is from the CI run of 9903d77):
 
 | Blanks | Error after a one-code step (LSI) | Error after an eight-code step (LSI) | Least step of the curve (LSI) | Span (LSI) |
 |---|---|---|---|---|

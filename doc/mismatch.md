@@ -16,24 +16,26 @@ Every tap is selected in the loop runs. The taps meet in an OR tree, so selected
 
 ## Results
 
-The figures below come from the schematic at the typical corner, from the mismatch bench's 30 samples in one `bash .ci/run` of revision 9903d77 in a fresh clone. Sigmas are taken over the samples, except that the tile-to-tile, line stage and tap offset sigmas are spreads within each sample, pooled as the root mean square over the samples.
+The figures below come from the schematic at the typical corner, from the mismatch bench's 30 samples in one `bash .ci/run` of revision 9f128aa in a fresh clone. Sigmas are taken over the samples, except that the tile-to-tile, line stage and tap offset sigmas are spreads within each sample, pooled as the root mean square over the samples. The samples differ from those of earlier runs, because the kit draws them in netlist order and tig_trigbuf gained devices.
 
 | Figure | Fine | Coarse |
 | --- | --- | --- |
-| sigma over mean of tile 4's stage difference (locked row, at most 0.15) | 0.126, met | 0.034, met |
-| mean of tile 4's stage difference | 9.99 ps | 44.12 ps |
-| sigma of the sample's mean stage difference | 0.41 ps | 0.62 ps |
-| tile-to-tile sigma of the stage difference | 1.28 ps | 1.74 ps |
-| fast line stage sigma | 1.22 ps | 1.22 ps |
-| slow line stage sigma | 1.41 ps | 2.09 ps |
-| tap offset sigma | 0.96 ps | 1.74 ps |
-| sigma of the tap parity | 0.59 ps | 0.68 ps |
-| shortest interval, sigma of the line part | 1.69 ps | 1.78 ps |
-| shortest interval, sigma of the tap part | 2.53 ps | 2.57 ps |
-| shortest interval, sigma of the dither stage part | 4.10 ps | 5.02 ps |
-| shortest interval, sigma of the output buffer part | 1.14 ps | 1.14 ps |
+| sigma over mean of tile 4's stage difference (locked row, at most 0.15) | 0.136, met | 0.037, met |
+| mean of tile 4's stage difference | 9.72 ps | 43.73 ps |
+| sigma of the sample's mean stage difference | 0.35 ps | 0.51 ps |
+| tile-to-tile sigma of the stage difference | 1.31 ps | 1.78 ps |
+| fast line stage sigma | 1.26 ps | 1.26 ps |
+| slow line stage sigma | 1.43 ps | 2.14 ps |
+| tap offset sigma | 1.01 ps | 1.83 ps |
+| sigma of the tap parity | 0.71 ps | 0.83 ps |
+| shortest interval, sigma of the line part | 1.46 ps | 1.60 ps |
+| shortest interval, sigma of the tap part | 2.92 ps | 3.04 ps |
+| shortest interval, sigma of the dither stage part | 3.53 ps | 4.38 ps |
+| shortest interval, sigma of the output buffer part | 0.94 ps | 0.94 ps |
 
-Both locked rows are met. The sample mean, which the bias mirrors set, is now well below the tile-to-tile part. The tap offset is about twice the 0.45 ps of the INL budget in the fine range, and the line stages exceed the 0.9 ps per stage of the plan; both stay open. The shortest interval's parts add to about 5.2 ps (fine) and 6.0 ps (coarse) at typ, of which the dither stages give the most, against shortest intervals of 59.9 ps and 80.7 ps in func at the slow corner and 41.5 ps and 68.0 ps at typ.
+Both locked rows are met. The sample mean, which the bias mirrors set, is well below the tile-to-tile part. The shortest interval's parts add to about 4.9 ps (fine) and 5.6 ps (coarse) in quadrature at typ, of which the dither stages give the most, against shortest intervals of 59.9 ps and 80.9 ps in func at the slow corner and 41.4 ps and 68.0 ps at typ.
+
+Without mismatch (`signoff sim signoff/tig.toml mismatch --samples 0`, typ, outside CI, on the same netlists) the bench reads a line stage spread of 0.86 ps (fast line), 1.03 ps (slow line, fine) and 1.64 ps (slow line, coarse), a tile-to-tile spread of the stage difference of 0.20 ps (fine) and 0.83 ps (coarse), and a tap spread of 0.28 ps (fine) and 1.35 ps (coarse). This is the bench's position error, the same in every sample. Taken out in quadrature, the random part of a line stage is about 0.92 ps (fast) and 0.99 ps (slow, fine), against the plan's 0.9 ps, and of the tap offset about 0.97 ps (fine) against 0.45 ps, so the tap offset stays open while the line stages are close to the plan.
 
 ## Breakdown by device group
 
