@@ -5,8 +5,8 @@ IVERILOG ?= iverilog
 SEQ := build/seq
 
 # sequencer start states and orders for the short benches (STEP_ORDER: 0 k-d-code, 1 d-k-code, 2 diagonal, 3 hold)
-func_PARAMS   := -P tig_seq_cosim.STEP_ORDER=2 -P tig_seq_cosim.K_START=8 -P tig_seq_cosim.D_START=3 -P tig_seq_cosim.CODE_START=15
-sweep_PARAMS  := -P tig_seq_cosim.STEP_ORDER=1 -P tig_seq_cosim.K_START=8 -P tig_seq_cosim.D_START=0 -P tig_seq_cosim.CODE_START=15
+func_PARAMS   := -P tig_seq_cosim.STEP_ORDER=2 -P tig_seq_cosim.K_START=8 -P tig_seq_cosim.D_START=3 -P tig_seq_cosim.CODE_START=0
+sweep_PARAMS  := -P tig_seq_cosim.STEP_ORDER=0 -P tig_seq_cosim.K_START=8 -P tig_seq_cosim.D_START=0 -P tig_seq_cosim.CODE_START=0
 power_PARAMS  :=
 COSIM := func sweep power
 

@@ -1,9 +1,13 @@
-tig dither: code ramp at k = 4 with the sequencer's blank triggers, one- and eight-code steps, k = 1 and 8 for the unit
+tig dither: settled code curve at k = 4, the unit from k = 1 and 8, and the first fired trigger after the sequencer's blanks
 
 .include $ROOT/circuits/tig_core.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param range=0
-.param blanks=4
+.param from=0
+.param to=0
+.param blanks=0
+.param fires=1
+.param tap=3
 .csparam vh={vdd/2}
 
 vdd vdd 0 {vdd}
@@ -12,30 +16,23 @@ riref vdd iref 20meg
 ciref iref 0 1p
 
 * 200 MHz trigger, 50 % duty, 50 ps edges, through 200 ohm
-vtrig trigsrc 0 pulse(0 {vdd} 5n 50p 50p 2.45n 5n)
+vtrig trigsrc 0 pulse(0 {vdd} 2n 50p 50p 2.45n 5n)
 rtrig trigsrc trig 200
 
-* trigger m rises at 5 + 5m ns; its code, tap and fire are set 0.6 ns before, after the
-* window has closed, as the sequencer sets them
-* m = 0 and 1: blank at code 0
-* ramp: each code 0 to 15 holds the sequencer's blank triggers, then one fired trigger at k = 4
-* then two more fired triggers at code 15, settled, for the one-code step
-* then code 7, an eight-code step: blanks, k = 4, k = 1, k = 8 and k = 4 again, settled
-.func step() {floor((time - 4.4n) / 5n)}
-.func ramp_end() {2 + 16 * (blanks + 1)}
-.func ramp_slot(m) {m - 2 - (blanks + 1) * floor((m - 2) / (blanks + 1))}
-.func code_at(m) {m < 2 ? 0 : (m < ramp_end() ? floor((m - 2) / (blanks + 1)) : (m < ramp_end() + 2 ? 15 : 7))}
-.func fire_at(m) {m < 2 ? 0 : (m < ramp_end() ? (ramp_slot(m) == blanks ? 1 : 0) : (m < ramp_end() + 2 ? 1 : (m < ramp_end() + 2 + blanks ? 0 : (m < ramp_end() + blanks + 6 ? 1 : 0))))}
-.func tap_at(m) {m == ramp_end() + blanks + 3 ? 0 : (m == ramp_end() + blanks + 4 ? 7 : 3)}
+* trigger m rises at 2 + 5m ns; the code steps from 'from' to 'to' 0.6 ns ahead of
+* trigger 0, after the operating point, and triggers blanks to blanks + fires - 1 fire
+.func step() {floor((time - 1.4n) / 5n)}
+.func code_at(m) {m < 0 ? from : to}
+.func fire_at(m) {m >= blanks && m < blanks + fires ? 1 : 0}
 .func bit(value, b) {floor(value / 2 ** b) - 2 * floor(value / 2 ** (b + 1))}
 bc0 c0src 0 v = {vdd} * bit(code_at(step()), 0)
 bc1 c1src 0 v = {vdd} * bit(code_at(step()), 1)
 bc2 c2src 0 v = {vdd} * bit(code_at(step()), 2)
 bc3 c3src 0 v = {vdd} * bit(code_at(step()), 3)
 bfire fsrc 0 v = {vdd} * fire_at(step())
-bta0 t0src 0 v = tap_at(step()) == 0 ? {vdd} : 0
-bta3 t3src 0 v = tap_at(step()) == 3 ? {vdd} : 0
-bta7 t7src 0 v = tap_at(step()) == 7 ? {vdd} : 0
+vta0 t0src 0 {tap == 0 ? vdd : 0}
+vta3 t3src 0 {tap == 3 ? vdd : 0}
+vta7 t7src 0 {tap == 7 ? vdd : 0}
 
 * each stepping select through 1 kohm and a kit buffer, as from the sequencer
 rc0 c0src c0in 1k
@@ -74,9 +71,6 @@ vtdcd tdcd 0 0
 * is closed while trig is low
 vtdcr tdcr 0 pwl(0 0 1n 0 1.05n {vdd})
 
-* the last trigger is number 17 blanks + 23; its stop edge leaves within 3 ns
-.tran 10p {5n * (17 * blanks + 24) + 3n}
-
 .control
 set num_threads=1
 set wr_singlescale
@@ -84,12 +78,56 @@ set wr_vecnames
 save trig start stop fire code0 code1 code2 code3 ta0 ta3 ta7
 foreach r 0 1
   alterparam range=$r
-  reset
-  run
   if $r = 0
-    wrdata edges_fine.dat trig start stop fire code0 code1 code2 code3 ta0 ta3 ta7
+    set name = fine
   else
-    wrdata edges_coarse.dat trig start stop fire code0 code1 code2 code3 ta0 ta3 ta7
+    set name = coarse
+  end
+
+  * settled curve, one fired trigger at k = 4 from the operating point at each code
+  alterparam blanks=0
+  alterparam fires=1
+  alterparam tap=3
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    alterparam from=$c
+    alterparam to=$c
+    reset
+    tran 10p 5n
+    wrdata curve_{$name}_{$c}.dat trig start stop fire code0 code1 code2 code3 ta0 ta3 ta7
+  end
+
+  * unit from k = 1 and k = 8 at code 8; the coarse k = 8 stop edge leaves late in
+  * the window at the slow corner
+  alterparam from=8
+  alterparam to=8
+  foreach t 0 7
+    alterparam tap=$t
+    reset
+    tran 10p 6n
+    wrdata unit_{$name}_{$t}.dat trig start stop fire code0 code1 code2 code3 ta0 ta3 ta7
+  end
+
+  * first fired trigger after the sequencer's eight blanks: a one-code step, an
+  * eight-code step and no step, each with three fired triggers at k = 4
+  alterparam tap=3
+  alterparam blanks=8
+  alterparam fires=3
+  foreach step 1 8 0
+    if $step = 1
+      alterparam from=14
+      alterparam to=15
+    end
+    if $step = 8
+      alterparam from=15
+      alterparam to=7
+    end
+    if $step = 0
+      alterparam from=15
+      alterparam to=15
+    end
+    reset
+    tran 10p 55n
+    wrdata step_{$name}_{$step}.dat trig start stop fire code0 code1 code2 code3 ta0 ta3 ta7
   end
 end
 .endc

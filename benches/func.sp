@@ -15,34 +15,34 @@ irefc vdd irefc {iref}
 rirefc vdd irefc 20meg
 cirefc irefc 0 1p
 
-* 200 MHz trigger with 50 ps edges, 45 % duty to 84.8 ns and 55 % after, through 200 ohm
+* 200 MHz trigger with 50 ps edges, 45 % duty to 129.8 ns and 55 % after, through 200 ohm
 vp45 p45 0 pulse(0 {vdd} 5n 50p 50p 2.2n 5n)
 vp55 p55 0 pulse(0 {vdd} 5n 50p 50p 2.7n 5n)
-bsel trigsrc 0 v = time < 84.8n ? v(p45) : v(p55)
+bsel trigsrc 0 v = time < 129.8n ? v(p45) : v(p55)
 rtrig trigsrc trig 200
 
 * range pins
 vfine fine 0 0
 vcoarse coarse 0 {vdd}
 
-* sequencer inputs through 1 kohm: reset twice, code 15, 0, 8 in each half
+* sequencer inputs through 1 kohm: reset twice, code 0 and then 15 in each half
 * trigger n rises at 5 + 5n ns and the code is taken when its window closes;
-* reset blanks two triggers, so each half fires k = 8 at code 15, k = 1 at code 0
-* and then k = 1 to 8 at code 8, with two blanks after each code change
-vrst rstsrc 0 pwl(0 {vdd} 3n {vdd} 3.05n 0 84.3n 0 84.35n {vdd} 84.7n {vdd} 84.75n 0)
+* reset and the code change each blank eight triggers, so each half fires k = 8
+* and 1 to 7 at code 0 (triggers 8 to 15) and then k = 8 at code 15 (trigger 24)
+vrst rstsrc 0 pwl(0 {vdd} 3n {vdd} 3.05n 0 129.3n 0 129.35n {vdd} 129.7n {vdd} 129.75n 0)
 rrst rstsrc rst 1k
 vrun run 0 {vdd}
 vramp ramp 0 0
-vcin0 cin0src 0 pwl(0 {vdd} 16n {vdd} 16.05n 0 84.3n 0 84.35n {vdd} 96n {vdd} 96.05n 0)
-vcin1 cin1src 0 pwl(0 {vdd} 16n {vdd} 16.05n 0 84.3n 0 84.35n {vdd} 96n {vdd} 96.05n 0)
-vcin2 cin2src 0 pwl(0 {vdd} 16n {vdd} 16.05n 0 84.3n 0 84.35n {vdd} 96n {vdd} 96.05n 0)
-vcin3 cin3src 0 pwl(0 {vdd} 16n {vdd} 16.05n 0 31n 0 31.05n {vdd} 96n {vdd} 96.05n 0 111n 0 111.05n {vdd})
+vcin0 cin0src 0 pwl(0 0 81n 0 81.05n {vdd} 129.3n {vdd} 129.35n 0 206n 0 206.05n {vdd})
+vcin1 cin1src 0 pwl(0 0 81n 0 81.05n {vdd} 129.3n {vdd} 129.35n 0 206n 0 206.05n {vdd})
+vcin2 cin2src 0 pwl(0 0 81n 0 81.05n {vdd} 129.3n {vdd} 129.35n 0 206n 0 206.05n {vdd})
+vcin3 cin3src 0 pwl(0 0 81n 0 81.05n {vdd} 129.3n {vdd} 129.35n 0 206n 0 206.05n {vdd})
 rcin0 cin0src cin0 1k
 rcin1 cin1src cin1 1k
 rcin2 cin2src cin2 1k
 rcin3 cin3src cin3 1k
 
-* sequencer, diagonal order from k = 8, d = 3, code 15, clocked by the fine core's window
+* sequencer, diagonal order from k = 8, d = 3, code 0, clocked by the fine core's window
 .model seq_rtl d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/seq/func.vvp"]
 xseq vdd 0 winf rst run ramp cin0 cin1 cin2 cin3 fire inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 tapa0 tapa1 tapa2 tapa3 tapa4 tapa5 tapa6 tapa7 tapb0 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 code0 code1 code2 code3 tig_seq_drive supply={vdd}
 
@@ -65,7 +65,8 @@ vtdcd tdcd 0 0
 * is closed while trig is low
 vtdcr tdcr 0 pwl(0 0 1n 0 1.05n {vdd})
 
-.tran 10p 165n
+* the last trigger, 49, rises at 250 ns, and the run ends as trigger 50 starts to rise
+.tran 10p 255n
 
 .control
 set num_threads=1

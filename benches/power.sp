@@ -18,16 +18,17 @@ rirefc vddb irefc 20meg
 cirefc irefc 0 1p
 
 * 200 MHz trigger, 50 % duty, 50 ps edges, through 200 ohm; the run starts from the
-* operating point with the bias settled, so the trigger starts just before the 200 ns
-* power window instead of spending 200 ns of switching on it
-vtrig trigsrc 0 pulse(0 {vdd} 190n 50p 50p 2.45n 5n)
+* operating point with the bias settled, so the trigger starts 40 ns before the 200 ns
+* power window, where the reset's eight blank triggers have ended, instead of spending
+* 200 ns of switching on it
+vtrig trigsrc 0 pulse(0 {vdd} 160n 50p 50p 2.45n 5n)
 rtrig trigsrc trig 200
 
 vfine fine 0 0
 vcoarse coarse 0 {vdd}
 
 * sequencer in normal operation, ramping, after a reset
-vrst rstsrc 0 pwl(0 {vdd} 185n {vdd} 185.05n 0)
+vrst rstsrc 0 pwl(0 {vdd} 155n {vdd} 155.05n 0)
 rrst rstsrc rst 1k
 vrun run 0 {vdd}
 vramp ramp 0 {vdd}

@@ -24,23 +24,27 @@ rtrig trigsrc trig 200
 vfine fine 0 0
 vcoarse coarse 0 {vdd}
 
-* sequencer inputs through 1 kohm: one reset, code 15, then 0, then 8
+* sequencer inputs through 1 kohm: one reset, code 0, then 15
 * trigger n rises at 5 + 4n ns and the code is taken when its window closes;
-* reset blanks two triggers and each code change two more
+* reset and the code change each blank eight triggers, so triggers 8 to 39 fire
+* the whole rotation at code 0 and trigger 48 fires k = 8, d = 0 at code 15;
+* the loop's bias creeps while triggers fire after a rest, and with k innermost
+* that creep moves whole d groups, which the mean over d takes out
 vrst rstsrc 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
 rrst rstsrc rst 1k
 vrun run 0 {vdd}
 vramp ramp 0 0
-vcin0 cin0src 0 pwl(0 {vdd} 26n {vdd} 26.05n 0)
-vcin1 cin1src 0 pwl(0 {vdd} 26n {vdd} 26.05n 0)
-vcin2 cin2src 0 pwl(0 {vdd} 26n {vdd} 26.05n 0)
-vcin3 cin3src 0 pwl(0 {vdd} 26n {vdd} 26.05n 0 50n 0 50.05n {vdd})
+vcin0 cin0src 0 pwl(0 0 162n 0 162.05n {vdd})
+vcin1 cin1src 0 pwl(0 0 162n 0 162.05n {vdd})
+vcin2 cin2src 0 pwl(0 0 162n 0 162.05n {vdd})
+vcin3 cin3src 0 pwl(0 0 162n 0 162.05n {vdd})
 rcin0 cin0src cin0 1k
 rcin1 cin1src cin1 1k
 rcin2 cin2src cin2 1k
 rcin3 cin3src cin3 1k
 
-* sequencer, d innermost, from k = 8, d = 0, code 15, clocked by the fine core's window
+* sequencer in the product's order, k innermost, from k = 8, d = 0, code 0, clocked by the
+* fine core's window
 .model seq_rtl d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/seq/sweep.vvp"]
 xseq vdd 0 winf rst run ramp cin0 cin1 cin2 cin3 fire inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 tapa0 tapa1 tapa2 tapa3 tapa4 tapa5 tapa6 tapa7 tapb0 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 code0 code1 code2 code3 tig_seq_drive supply={vdd}
 
@@ -63,8 +67,8 @@ vtdcd tdcd 0 0
 * is closed while trig is low
 vtdcr tdcr 0 pwl(0 0 1n 0 1.05n {vdd})
 
-* the run ends before trigger 46, which would repeat k = 2, d = 0 at code 8
-.tran 10p 188n
+* the last trigger, 48, rises at 197 ns, and the run ends as trigger 49 starts to rise
+.tran 10p 201n
 
 .control
 set num_threads=1

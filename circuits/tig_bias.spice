@@ -177,21 +177,21 @@ xmdsx3 dx iref vss vss sg13_lv_nmos w=4u l=10u
 xmdsx4 dx iref vss vss sg13_lv_nmos w=4u l=10u
 xmdsw vdacs fine dx vss sg13_lv_nmos w=2u l=0.13u
 xmdsd pdump coarse dx vss sg13_lv_nmos w=2u l=0.13u
-xddf1 vdacf vdacf vdd vdd sg13_lv_pmos w=1.4u l=2.8u
-xddf2 vdacf vdacf vdd vdd sg13_lv_pmos w=1.4u l=2.8u
-xddf3 vdacf vdacf vdd vdd sg13_lv_pmos w=1.4u l=2.8u
-xddf4 vdacf vdacf vdd vdd sg13_lv_pmos w=1.4u l=2.8u
-xddf5 vdacf vdacf vdd vdd sg13_lv_pmos w=1.4u l=2.8u
-xddf6 vdacf vdacf vdd vdd sg13_lv_pmos w=1.4u l=2.8u
-xddf7 vdacf vdacf vdd vdd sg13_lv_pmos w=1.4u l=2.8u
-xddf8 vdacf vdacf vdd vdd sg13_lv_pmos w=1.4u l=2.8u
-xdds1 vdacs vdacs vdd vdd sg13_lv_pmos w=1.4u l=2.8u
-xdds2 vdacs vdacs vdd vdd sg13_lv_pmos w=1.4u l=2.8u
-xdds3 vdacs vdacs vdd vdd sg13_lv_pmos w=1.4u l=2.8u
-xdds4 vdacs vdacs vdd vdd sg13_lv_pmos w=1.4u l=2.8u
-xdds5 vdacs vdacs vdd vdd sg13_lv_pmos w=1.4u l=2.8u
-xdds6 vdacs vdacs vdd vdd sg13_lv_pmos w=1.4u l=2.8u
-xdds7 vdacs vdacs vdd vdd sg13_lv_pmos w=1.4u l=2.8u
-xdds8 vdacs vdacs vdd vdd sg13_lv_pmos w=1.4u l=2.8u
+xddf1 vdacf vdacf vdd vdd sg13_lv_pmos w=0.7u l=1.4u
+xddf2 vdacf vdacf vdd vdd sg13_lv_pmos w=0.7u l=1.4u
+xddf3 vdacf vdacf vdd vdd sg13_lv_pmos w=0.7u l=1.4u
+xddf4 vdacf vdacf vdd vdd sg13_lv_pmos w=0.7u l=1.4u
+xddf5 vdacf vdacf vdd vdd sg13_lv_pmos w=0.7u l=1.4u
+xddf6 vdacf vdacf vdd vdd sg13_lv_pmos w=0.7u l=1.4u
+xddf7 vdacf vdacf vdd vdd sg13_lv_pmos w=0.7u l=1.4u
+xddf8 vdacf vdacf vdd vdd sg13_lv_pmos w=0.7u l=1.4u
+xdds1 vdacs vdacs vdd vdd sg13_lv_pmos w=0.7u l=1.4u
+xdds2 vdacs vdacs vdd vdd sg13_lv_pmos w=0.7u l=1.4u
+xdds3 vdacs vdacs vdd vdd sg13_lv_pmos w=0.7u l=1.4u
+xdds4 vdacs vdacs vdd vdd sg13_lv_pmos w=0.7u l=1.4u
+xdds5 vdacs vdacs vdd vdd sg13_lv_pmos w=0.7u l=1.4u
+xdds6 vdacs vdacs vdd vdd sg13_lv_pmos w=0.7u l=1.4u
+xdds7 vdacs vdacs vdd vdd sg13_lv_pmos w=0.7u l=1.4u
+xdds8 vdacs vdacs vdd vdd sg13_lv_pmos w=0.7u l=1.4u
 
 .ends tig_bias

@@ -4,20 +4,24 @@
 
 * local bias chain, the line's chain with shorter stacks, which settle faster after a code step
 * the input matches the replica diodes of tig_bias and carries an eighth of the line current
-* at a string end; the mirror returns 0.77 of the line current in the fine range and
+* at a string end; the mirror returns 0.79 of the line current in the fine range and
 * 0.67 in the coarse range, which sets the span
-xmin a vd vdd vdd sg13_lv_pmos w=1.4u l=2.8u
-xmga a a vss vss sg13_lv_nmos w=1.3u l=2u
-xmgb1 pl a vss vss sg13_lv_nmos w=1u l=2u
-xmgb2 pl a vss vss sg13_lv_nmos w=1u l=2u
-xmgb3 pl a vss vss sg13_lv_nmos w=1u l=2u
-xmgb4 pl a vss vss sg13_lv_nmos w=1u l=2u
-xmgb5 pl a vss vss sg13_lv_nmos w=1u l=2u
-xmgb6 pl a vss vss sg13_lv_nmos w=1u l=2u
-xmgb7 pl a vss vss sg13_lv_nmos w=1u l=2u
-xmgb8 ux a vss vss sg13_lv_nmos w=1u l=2u
+* the input and the mirror are small because their gate load on the tap and on a sets the
+* slowest poles after a code step; the mirror keeps its 2u length, since a shorter one
+* lowers the span at the fast corner
+xmin a vd vdd vdd sg13_lv_pmos w=0.7u l=1.4u
+xmga a a vss vss sg13_lv_nmos w=0.65u l=2u
+xmgb1 pl a vss vss sg13_lv_nmos w=0.5u l=2u
+xmgb2 pl a vss vss sg13_lv_nmos w=0.5u l=2u
+xmgb3 pl a vss vss sg13_lv_nmos w=0.5u l=2u
+xmgb4 pl a vss vss sg13_lv_nmos w=0.5u l=2u
+xmgb5 pl a vss vss sg13_lv_nmos w=0.5u l=2u
+xmgb6 pl a vss vss sg13_lv_nmos w=0.5u l=2u
+xmgb7 pl a vss vss sg13_lv_nmos w=0.5u l=2u
+xmgb8 ux a vss vss sg13_lv_nmos w=0.6u l=2u
 * in the coarse range the eighth unit is steered to vdd, which raises the stage's
-* sensitivity to the tap where the coarse span reads low
+* sensitivity to the tap where the coarse span reads low; it is a little wider than the
+* others so that the fine span centres in its limits over the corners
 xmgi fine coarse vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmgip fine coarse vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmgsf pl fine ux vss sg13_lv_nmos w=1u l=0.13u

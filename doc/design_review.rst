@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each finding below has its failing case, its severity, the fix taken, and the test or run that covers it. A second review of the plan added cases C1 to C6, a review of the revised bias chains added cases V1 to V6, and a review of the two-stage flush driver added cases W1 to W4. Where a test comes in later work, the row says so.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each finding below has its failing case, its severity, the fix taken, and the test or run that covers it. A second review of the plan added cases C1 to C6, a review of the revised bias chains added cases V1 to V6, a review of the two-stage flush driver added cases W1 to W4, and a review of the resized dither chains and the longer blank count added cases X1 to X6. Where a test comes in later work, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -60,8 +60,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - R10
      - The DAC settles far slower than a trigger period.
      - moderate
-     - Small tig_vcd footers (2.25u/0.25u) and blank triggers after each code change.
-     - ``benches/dither.sp``, figures ``step1_error_*_lsi`` and ``step8_error_*_lsi``.
+     - A local bias chain in each tig_vcd takes the tap on one small gate, and the sequencer blanks eight triggers after each code change, the count measured to settle a one-code step to an eighth of a step at the slow corner (V4, X1).
+     - ``benches/settle.sp`` (outside CI), figures ``settle.blanks_*``; ``benches/dither.sp``, figures ``step1_error_*_lsi`` and ``step8_error_*_lsi``.
    * - C1
      - A starved loop cannot flush in the trigger's low time.
      - serious
@@ -230,8 +230,8 @@ After the first circuits, the plan's tile was revised to a short stage, and a re
    * - V4
      - The dither stage cannot follow a code step within one 5 ns trigger period: the tap sits behind up to 320 kohm of string and the copy chain adds its own poles.
      - serious
-     - Open. The string is four times lower in resistance (about 280 kohm in all) and the local stacks are shorter, but the first fired trigger after four blanks still reads -0.030 to -0.049 LSI from the settled value after a one-code step. Copies of the bench with 1, 2 and 8 blanks read -0.068, -0.049 and -0.019 LSI (fine, typ), and the eight-code step settles to an eighth of a dither step only after eight blanks, so the string and chain settle over 10 to 20 ns and the stage's own kick leaves a floor; no count up to eight meets the plan's eighth of a step, and the blank count has not been set.
-     - ``benches/dither.sp``, figures ``dither.step1_error_*_lsi`` and ``dither.step8_error_*_lsi``; listed in signoff/pending (blanks).
+     - The string is about 280 kohm in all and the local stacks are shorter. The chain still settles through four poles, so the input device and its replicas were made smaller and the mirror narrower, and the sequencer blanks eight triggers after a code change, the count that settles a one-code step to an eighth of a step in both ranges at the slow corner (X1).
+     - ``benches/settle.sp`` (outside CI), figures ``settle.blanks_*`` at every corner; ``benches/dither.sp``, figures ``dither.step1_error_*_lsi`` and ``dither.step8_error_*_lsi`` at every corner.
    * - V5
      - At the slow corner the header stack leaves its NMOS sink only 0.26 V, and the fast line loses 4.9 % of its current.
      - moderate
@@ -262,3 +262,33 @@ After the first circuits, the plan's tile was revised to a short stage, and a re
      - minor
      - Reported, not mitigated: 13.0 mA at typ and 19.0 mA at the fast corner against 8.2 and 11.4 mA with the old NOR (ideal supply). Supply and ground resistance are not modelled yet.
      - ``benches/window.sp`` (outside CI), figure ``window.flush_peak_ma`` at every corner; the func rows at every corner.
+   * - X1
+     - Six blanks were set from the fine range. At the slow corner the coarse STOP stage at code 15 runs at a lower current, and at ss, 1.08 V and 105 C mobility falls as well, so six blanks would leave about a quarter of a step.
+     - moderate
+     - The count is taken from the worst of both ranges at every corner: eight blanks (coarse, slow). The ss, 1.08 V, 105 C crossing has not been run.
+     - ``benches/settle.sp`` (outside CI), figures ``settle.blanks_fine`` and ``settle.blanks_coarse`` at typ, slow and fast; the crossing is listed in signoff/pending (corner_crossings).
+   * - X2
+     - A quarter-area input device and mirror raise each dither stage's current error from about 4 % to about 7 %, which moves the stage's whole delay, so the shortest interval loses margin against its five-sigma rule and the span sigma grows.
+     - serious
+     - The mirror keeps its 2 um length at half the width, so its current error stays about as it was, because the overdrive rises as the area falls; the input device and its replicas keep the quarter area. The shortest interval's spread and its parts are printed by the mismatch bench.
+     - ``benches/mismatch.sp`` (30 samples), figures ``mismatch.short_*``; ``benches/func.sp``, figures ``func.shortest_*_ps`` at every corner. The span under mismatch is listed in signoff/pending (span_mismatch).
+   * - X3
+     - More blanks deepen the load-history error: the first fired trigger after a rest reads off the triggers that follow, and after the 64 blanks of a range change it might reach 1 to 2 ps.
+     - moderate
+     - Measured and not removed. The dither bench prints it from a run held at code 15 with the sequencer's blanks, and after 64 blanks it read 0.00 LSI (fine) and 0.01 LSI (coarse) at typ. Keeping the loop running on blank triggers with the outputs gated would remove it; the model is to carry it as a term.
+     - ``benches/dither.sp``, figures ``dither.history_error_*_lsi`` at every corner; the 64-blank run outside CI (doc/failures.md). The model term comes with the model.
+   * - X4
+     - Steps of more than one code leave more than an eighth of a step after the blanks: the dither bench's eight-code step, a reset in the middle of a ramp (up to fifteen codes), and the func bench's jump between codes.
+     - moderate
+     - The eight-code step error is printed at every corner. Reset is to load the 64-blank count of a range change in the full sequencer. The func bench jumps from code 0 to 15 only for its window case, whose interval counts for pairs and not for INL.
+     - ``benches/dither.sp``, figures ``dither.step8_error_*_lsi``; the reset count comes with the full sequencer and its logic bench.
+   * - X5
+     - The first-trigger errors were printed after 1, 2, 4 and 8 blanks, not at the count in use, and the DAC part and the history part were lumped together.
+     - minor
+     - The dither bench runs its step runs at the sequencer's count and prints the history part from a run without a step, so the DAC part is the difference.
+     - ``benches/dither.sp``, figures ``dither.step1_error_*_lsi`` and ``dither.history_error_*_lsi``.
+   * - X6
+     - With more blanks per code, a ramp through sixteen codes at the sequencer's count makes the dither bench about twice as long.
+     - minor
+     - The dither bench now reads a settled curve, one short run per code from its operating point, and runs the sequencer's blanks only in its three step runs.
+     - ``benches/dither.sp``; its CPU time is in the README.

@@ -5,7 +5,7 @@ module tig_seq_cosim #(
   parameter int K_START    = 1,
   parameter int D_START    = 0,
   parameter int CODE_START = 0,
-  parameter int BLANKS     = 2,
+  parameter int BLANKS     = 8,
   parameter int STEP_ORDER = 0
 ) (
   input  wire [0:7]  drive,

@@ -702,101 +702,61 @@ proc tig::length_run {records {ddem 0}} {
 
 # dither runs
 
-proc tig::dither_unit {records} {
-    set found [dict create]
-    foreach record [fired $records] {
-        set k [dict get $record k]
-        if {$k == 1 || $k == 8} {
-            dict update found [dict get $record code] held {
-                dict lappend held $k $record
-            }
+# the one fired trigger of a run, at the k and code that the run was made for
+proc tig::single_fired {records what k code} {
+    set members [fired $records]
+    if {[llength $members] != 1} {
+        error "$what: expected one fired trigger, found [llength $members]"
+    }
+    set record [lindex $members 0]
+    if {[dict get $record k] != $k || [dict get $record code] != $code} {
+        error "$what: fired trigger at k = [dict get $record k], code = [dict get $record code], expected k = $k, code = $code"
+    }
+    interval_of $record
+}
+
+# first fired trigger of a step run against its last one, in units; every
+# fired trigger must sit at k = 4 and the run's final code
+proc tig::step_error {records unit what code} {
+    set members [fired $records]
+    if {[llength $members] < 2} {
+        error "$what: expected a first and a later fired trigger, found [llength $members]"
+    }
+    foreach record $members {
+        if {[dict get $record k] != 4 || [dict get $record code] != $code} {
+            error "$what: fired trigger at k = [dict get $record k], code = [dict get $record code], expected k = 4, code = $code"
         }
     }
-    set codes [dict keys [dict filter $found script {code held} {
-        expr {[dict exists $held 1] && [dict exists $held 8]}
-    }]]
-    if {![llength $codes]} {
-        error "no code holds fired triggers at both k = 1 and k = 8"
-    }
-    if {[llength $codes] > 1} {
-        error "more than one code holds fired triggers at both k = 1 and k = 8: [join [lsort -integer $codes] {, }]"
-    }
-    set code [lindex $codes 0]
-    foreach k {1 8} {
-        set members [dict get $found $code $k]
-        if {[llength $members] != 1} {
-            error "code $code: expected one fired trigger at k = $k, found [llength $members]"
+    expr {([interval_of [lindex $members 0]] - [interval_of [lindex $members end]]) / $unit}
+}
+
+# runs is a dict of record lists: curve (sixteen runs, code 0 to 15), unit1
+# and unit8 (at code 8), and the step runs one (14 to 15), eight (15 to 7)
+# and none (held at 15)
+proc tig::dither_figures {runs} {
+    foreach key {curve unit1 unit8 one eight none} {
+        if {![dict exists $runs $key]} {
+            error "no $key run"
         }
-        set interval($k) [interval_of [lindex $members 0]]
     }
+    set curves [dict get $runs curve]
+    if {[llength $curves] != 16} {
+        error "expected sixteen curve runs, found [llength $curves]"
+    }
+
+    set interval(1) [single_fired [dict get $runs unit1] "unit run at k = 1" 1 8]
+    set interval(8) [single_fired [dict get $runs unit8] "unit run at k = 8" 8 8]
     set unit [expr {($interval(8) - $interval(1)) / 7.0}]
     if {$unit <= 0} {
         error "unit from k = 1 and k = 8 is not positive: [expr {$unit * 1e12}] ps"
     }
-    return $unit
-}
 
-proc tig::step_error {sweep unit step} {
-    if {[llength $sweep] < 2} {
-        error "$step: expected a first and a later fired trigger at k = 4, found [llength $sweep]"
-    }
-    expr {([interval_of [lindex $sweep 0]] - [interval_of [lindex $sweep end]]) / $unit}
-}
-
-# a run is every trigger between two code changes, blank ones included; the
-# curve takes the first fired trigger at k = 4 of each run on the ramp, and a
-# step error sets that trigger against the last one at k = 4 of its run
-proc tig::dither_figures {records} {
-    set unit [dither_unit $records]
-
-    set codes {}
-    set sweeps {}
-    foreach record $records {
-        set code [dict get $record code]
-        if {![llength $codes] || [lindex $codes end] != $code} {
-            lappend codes $code
-            lappend sweeps {}
-        }
-        if {[dict get $record fire] && [dict get $record k] == 4} {
-            lset sweeps end end+1 $record
-        }
-    }
-
-    # ramp over codes 0 to 15
-    set begin [lsearch -exact -integer $codes 0]
-    if {$begin < 0} {
-        error "no trigger at code 0, so the ramp never starts"
-    }
     set curve {}
-    for {set code 0} {$code < 16} {incr code} {
-        set run [expr {$begin + $code}]
-        if {$run >= [llength $codes]} {
-            error "the ramp ends after code [expr {$code - 1}]"
-        }
-        if {[lindex $codes $run] != $code} {
-            error "the ramp steps from code [expr {$code - 1}] to code [lindex $codes $run]"
-        }
-        set sweep [lindex $sweeps $run]
-        if {![llength $sweep]} {
-            error "code $code of the ramp has no fired trigger at k = 4"
-        }
-        lappend curve [interval_of [lindex $sweep 0]]
+    set code 0
+    foreach records $curves {
+        lappend curve [single_fired $records "curve run at code $code" 4 $code]
+        incr code
     }
-
-    set last [expr {$begin + 15}]
-    set step1 [step_error [lindex $sweeps $last] $unit "code 15 after the 1-code step"]
-    set step8 ""
-    for {set run [expr {$last + 1}]} {$run < [llength $codes]} {incr run} {
-        set code [lindex $codes $run]
-        if {abs($code - [lindex $codes $run-1]) == 8} {
-            set step8 [step_error [lindex $sweeps $run] $unit "code $code after the 8-code step"]
-            break
-        }
-    }
-    if {$step8 eq ""} {
-        error "no 8-code step after the ramp"
-    }
-
     set least Inf
     foreach lower [lrange $curve 0 end-1] upper [lrange $curve 1 end] {
         set least [expr {min($least, ($upper - $lower) / $unit)}]
@@ -805,9 +765,92 @@ proc tig::dither_figures {records} {
     foreach residual [endpoint_residuals $curve] {
         set worst [expr {max($worst, abs($residual) / $unit)}]
     }
+
+    set bad 0
+    foreach records [concat $curves [dict values [dict remove $runs curve]]] {
+        incr bad [bad_pairs $records]
+    }
     dict create unit $unit \
         span [expr {16.0 / 15.0 * ([lindex $curve end] - [lindex $curve 0]) / $unit}] \
-        min_step $least curve $worst step1 $step1 step8 $step8 bad [bad_pairs $records]
+        min_step $least curve $worst \
+        step1 [step_error [dict get $runs one] $unit "1-code step run" 15] \
+        step8 [step_error [dict get $runs eight] $unit "8-code step run" 7] \
+        history [step_error [dict get $runs none] $unit "run without a step" 15] \
+        bad $bad
+}
+
+# settling runs: both dither stages pulsed on every trigger through a code step
+
+# STOP stage delay minus START stage delay, as {edge difference} for each
+# rising edge of in
+proc tig::stage_differences {waves vdd} {
+    set threshold [expr {$vdd / 2.0}]
+    set times [dict get $waves time]
+    set inputs [crossings $times [dict get $waves in] $threshold rising]
+    if {![llength $inputs]} {
+        error "no rising edge on in"
+    }
+    foreach name {dla dlb} {
+        set edges($name) [crossings $times [dict get $waves $name] $threshold rising]
+    }
+    set pairs {}
+    foreach edge $inputs next [lrange $inputs 1 end] {
+        set delays {}
+        foreach name {dla dlb} {
+            set index [lsearch -sorted -real -bisect $edges($name) $edge]
+            set output [lindex $edges($name) $index+1]
+            if {$output eq "" || ($next ne "" && $output >= $next)} {
+                error "no rising $name edge after the input edge at [ns $edge] ns"
+            }
+            lappend delays [expr {$output - $edge}]
+        }
+        lappend pairs $edge [expr {[lindex $delays 1] - [lindex $delays 0]}]
+    }
+    return $pairs
+}
+
+# share of a code step still left after 1 to count blanks: the edge after n
+# blanks is the nth after the first one past step_at, the value before the
+# step is the last one ahead of step_at and the final one the last ahead of end_at
+proc tig::step_shares {pairs step_at end_at count} {
+    set before ""
+    set after {}
+    foreach {edge difference} $pairs {
+        if {$edge < $step_at} {
+            set before $difference
+        } elseif {$edge < $end_at} {
+            lappend after $difference
+        }
+    }
+    if {$before eq ""} {
+        error "no input edge before the step at [ns $step_at] ns"
+    }
+    if {[llength $after] < $count + 2} {
+        error "expected [expr {$count + 2}] or more input edges after the step at [ns $step_at] ns, found [llength $after]"
+    }
+    set final [lindex $after end]
+    set step [expr {$final - $before}]
+    if {abs($step) < 1e-15} {
+        error "the code step moves the stage difference by less than 1 fs"
+    }
+    lmap difference [lrange $after 1 $count] {
+        expr {($difference - $final) / $step}
+    }
+}
+
+# fewest blanks from which on every share stays within limit
+proc tig::blanks_needed {shares limit} {
+    set needed ""
+    for {set index [expr {[llength $shares] - 1}]} {$index >= 0} {incr index -1} {
+        if {abs([lindex $shares $index]) > $limit} {
+            break
+        }
+        set needed [expr {$index + 1}]
+    }
+    if {$needed eq ""} {
+        error "[llength $shares] blanks leave more than $limit of the step"
+    }
+    return $needed
 }
 
 # mismatch runs: one run for each tile, injected from the tile before it, and

@@ -5,7 +5,7 @@ module tig_seq_probe #(
   parameter int    K_START    = 1,
   parameter int    D_START    = 0,
   parameter int    CODE_START = 0,
-  parameter int    BLANKS     = 2,
+  parameter int    BLANKS     = 8,
   parameter int    STEP_ORDER = 0
 ) (
   input logic       trig,
@@ -359,7 +359,7 @@ module tig_seq_test;
     rst = 1'b0;
 
     // two records and the start of a third
-    triggers(1150);
+    triggers(1850);
     manual_start = normal.count;
 
     // code_in steps, including a repeated value

@@ -112,24 +112,37 @@ The first dither stages copied a line stage but took their bias through a chain 
 
 ## Coarse dither falling at the slow corner
 
-With the coarse share of 0.67, the coarse dither curve fell at the slow corner: the STOP interval went from 305 ps at code 0 to 280 ps at code 15, and the unit read in the same run was 53.5 ps against 47.1 ps in func (dither bench, coarse range alone). The operating point of the chain puts the STOP stage about 20 % below the slow line's coarse current at code 15 there, which was taken for the cause. With the two-stage flush driver, whose engage edges take about 0.1 ns, the coarse curve follows the tap at the slow corner again (span 1.03) and every dither row is met at every corner (CI run of 9f128aa), with nothing in the dither chain changed, so the chain's current was not the cause. Whether the slow flush disturbed the dither stages through the bias lines during the fight or through their reset, which follows the flushed tap outputs, was not separated. The coarse curve's least step is only 0.0001 LSI at the slow and fast corners, so the row has no margin there.
+With the coarse share of 0.67, the coarse dither curve fell at the slow corner: the STOP interval went from 305 ps at code 0 to 280 ps at code 15, and the unit read in the same run was 53.5 ps against 47.1 ps in func (dither bench, coarse range alone). The operating point of the chain puts the STOP stage about 20 % below the slow line's coarse current at code 15 there, which was taken for the cause. With the two-stage flush driver, whose engage edges take about 0.1 ns, the coarse curve follows the tap at the slow corner again (span 1.03) and every dither row is met at every corner (CI run of 9f128aa), with nothing in the dither chain changed, so the chain's current was not the cause. Whether the slow flush disturbed the dither stages through the bias lines during the fight or through their reset, which follows the flushed tap outputs, was not separated. The coarse curve's least step read only 0.0001 LSI at the slow and fast corners, which came from the bench (see Dither curve read on its own settling lag).
 
 ## First fired trigger after a code step
 
-After four blank triggers the first fired trigger at a new code reads 0.03 to 0.05 LSI short of the triggers that follow it after a one-code step, at every corner (dither bench, first-trigger errors, CI run of 9f128aa). Copies of the dither bench with other blank counts, run outside CI in the fine range at typ, read as follows (the four-blank line is from the CI run of 9903d77):
+After four blank triggers the first fired trigger at a new code read 0.03 to 0.05 LSI short of the triggers that followed it after a one-code step, at every corner (dither bench, CI run of 9f128aa), and copies of that bench with 1, 2 and 8 blanks read -0.068, -0.049 and -0.019 LSI (fine, typ). A bench of tig_bias, tig_dac and both dither stages alone, each stage's input pulsed every 5 ns (`benches/settle.sp`), showed the cause. Each local chain settles through four poles in series: the tap on the input gate, the input mirror node (113 fF on 20 uS, 5.7 ns), the header diode node and the footer diode node. A one-code step from 14 to 15 still left 0.82 of the step after two blanks at typ, and needed ten blanks at the slow corner to settle to an eighth. The STOP stage at code 15 runs at the slow end of the string and settles slowest, and the coarse range is slower than the fine.
 
-| Blanks | Error after a one-code step (LSI) | Error after an eight-code step (LSI) | Least step of the curve (LSI) | Span (LSI) |
-|---|---|---|---|---|
-| 1 | -0.068 | 0.293 | -0.025 | 0.854 |
-| 2 | -0.049 | 0.253 | -0.015 | 0.895 |
-| 4 | -0.039 | 0.096 | 0.030 | 0.953 |
-| 8 | -0.019 | -0.007 | 0.029 | 0.941 |
+| Change, each on the committed chain | Blanks to 1/8 of a step, slow, fine and coarse | Span at fast, fine and coarse (LSI) |
+|---|---|---|
+| none | more than 10 | 0.935, 0.884 |
+| input mirror at L = 1 um, same W/L | more than 10 (coarse) | 0.851, 0.803 |
+| input device and replicas at 0.7u/1.4u | 7, 8 | 0.929, 0.876 |
+| both of the above | 6, 7 | 0.843, 0.798 |
+| input device and replicas at 0.7u/1.4u, mirror units half as wide at L = 2 um, the eighth unit 0.6u (kept) | 7, 8 | 0.950, 0.931 |
 
-The eight-code step settles to about an eighth of a dither step (0.008 LSI) only after eight blanks (40 ns), so the string and the local chain settle with time constants of 10 to 20 ns. The one-code error falls more slowly and still reads -0.019 LSI after eight blanks, which fits a stage that kicks its own bias nodes when it switches: a trigger fired right after another sees a different bias from one fired after a rest. With the sequencer's two blanks the fine curve steps down. Not fixed yet: the chain needs lower impedance at those nodes and a faster tap, since a blank count that covers the settling (more than eight) would add a quarter or more to every record.
+The shorter mirror settled fastest but pulled the span at the fast corner below 0.8 in the coarse range, so the mirror keeps its 2 um length at half the width, which leaves its current matching about where it was because the overdrive rises as the area falls. With the narrower mirror the fine span read 1.190 at the slow corner, so the eighth unit, which only the fine range uses, was widened to 0.6u to centre it. A four-device footer stack in place of eight and a doubled footer current were also tried at typ: the shorter stack moved the span by 4 % for little gain, and the doubled current did not shorten the settling, so neither was kept. The sequencer now blanks eight triggers after each code change (settle bench, `blanks_*` figures at every corner, outside CI). The blank count of two before this assumed a 2 ns chain.
+
+## Dither curve read on its own settling lag
+
+The old dither bench ramped the code with blank triggers and read each code's first fired trigger. Code 0 had settled since the start of the run, while every later code was read while still lagging, so the first step of the curve lost the lag that the other steps carried along. That lag made the coarse curve's least step 0.0001 LSI at the slow and fast corners (CI run of 9f128aa). The dither bench now reads a settled curve, one run per code from its operating point, and reads the first-trigger errors from separate step runs at the sequencer's blank count. The curve's least step is then 0.055 to 0.072 LSI at every corner (dither bench, outside CI, on the committed netlists).
+
+## Load history of the line bias
+
+With the code held, the first fired trigger after n blank triggers read 0.05, 0.08, 0.15 and 0.24 ps shorter than one after fired triggers (1, 2, 4 and 8 blanks, fine, typ, before the chain was resized), and the interval then rose by about 0.03 ps a trigger while triggers fired. Held at one (k, d) and fired every 4 ns from rest, the interval creeps up by 0.4 ps (fine) and 1.5 ps (coarse) with a time constant of 25 to 40 ns (typ). Firing loads the line bias, and the bias lines recover through the mirrors. The dither bench prints this part as `history_error_*`, from a run held at code 15 with the sequencer's blanks; after 64 blanks, as after a range change, it read 0.00 LSI (fine) and 0.01 LSI (coarse) at typ. Not fixed: keeping the loop running on blank triggers with the outputs gated, or stiffer bias lines, would remove it.
+
+## Sweep INL carried by an unsettled dither
+
+The sweep stepped the code from 0 to 8 two blanks before its rotation, and with the slow local chains its first fired triggers at code 8 still carried that step's settling. With the code held from reset instead, on the same netlists and mismatch draws, the fine INL after DDEM reads 0.32 and 0.34 LSI against 0.25 and 0.23 (typ, 2 samples, outside CI), so the earlier figures were met only through that lag. Without mismatch the sweep reads 0.15 LSI (fine) and 0.12 LSI (coarse): every interval from k = 2 to 7 lies above the line through k = 1 and k = 8, because the stage delay settles over the first stages after the injection, and DDEM cannot average that since it is the same at every tap position. Mismatch adds about 0.15 LSI, with a pattern that favours even k, whose taps are on odd tiles. The sweep now starts its rotation from reset at a settled code in the product's order (k innermost), and sweep_inl_fine is listed as not met.
 
 ## Larger time steps to shorten the benches
 
-The whole-core benches run with a 10 ps maximum step. Letting ngspice choose longer steps between edges shortened func from 18 to 11.5 minutes at typ, but moved the fine INL from 0.10 to 0.15 LSI, and on the array bench a 50 ps step read a unit of 7.7 ps against 9.2 ps; the step control does not place enough points on the starved edges. The benches keep the 10 ps step.
+The whole-core benches run with a 10 ps maximum step. Letting ngspice choose longer steps between edges shortened func from 18 to 11.5 minutes at typ, but moved the fine INL from 0.10 to 0.15 LSI, and on the array bench a 50 ps step read a unit of 7.7 ps against 9.2 ps; the step control does not place enough points on the starved edges. On the dither bench, a 20 ps or 50 ps cap with trtol = 1 moved every interval by 0.4 to 0.8 ps and scattered the dither steps by up to 0.15 ps, and trtol = 1 at the 10 ps cap cost as much as the default. The benches keep the 10 ps step.
 
 ## Mismatch bench too long for CI
 

@@ -30,27 +30,27 @@ A trigger window runs from its own trig crossing up to the next one, and the las
 | bad pair | fired trigger whose window does not hold exactly one START and one later STOP, or blank trigger whose window holds any START or STOP edge |
 | high time | time from a trigger's rising crossing to its next falling crossing |
 | common code | code held by most fired triggers, where each k must appear once (func) or each pair of k and d once (sweep) |
-| unit | (T8 - T1) / 7 at one code, which in a dither run is the only code holding fired triggers at both k = 1 and k = 8 |
+| unit | (T8 - T1) / 7 at one code, which in a dither run is code 8 of its two unit runs |
 | INL | end-point INL over k = 1 to 8, as in Liu et al., "A Test Strategy for Time-to-Digital Converters Using Dynamic Element Matching and Dithering", section II |
 | generated-interval INL | INL of the 128 sorted cell means (each the mean over d = 0 to 3), in units of (last - first) / (127/16) |
-| code run | consecutive triggers, blank ones included, that hold the same code |
-| ramp | sixteen consecutive code runs at codes 0 to 15, starting at the first run at code 0 |
-| ramp point I(c) | interval of the first fired trigger at k = 4 in the ramp's run at code c |
-| step error | first fired trigger at k = 4 of a run minus the last one at k = 4 of the same run, in units |
+| step error | first fired trigger of a step run minus its last one, in units |
 | final value | time-weighted mean over the last 10% of the record |
 | settling time | time from the range pin crossing until the current stays within 1% of its final value |
+
+The dither deck writes one file per run and range T (fine or coarse). Each curve run `curve_T_c.dat` starts from the operating point at code c and fires one trigger at k = 4, so its interval I(c) is the settled value at that code. The unit runs `unit_T_0.dat` and `unit_T_7.dat` fire one trigger at k = 1 and at k = 8 at code 8. Each step run starts from the operating point at one code, steps the code ahead of its first trigger, blanks the sequencer's eight triggers and fires three at k = 4: `step_T_1.dat` steps from 14 to 15, `step_T_8.dat` from 15 to 7, and `step_T_0.dat` holds code 15, so that it shows the part of the step error that does not come from the DAC.
 
 The dither figures are taken in units (LSI) as follows.
 
 | Figure | Definition |
 | --- | --- |
 | span | 16/15 (I(15) - I(0)) / unit |
-| smallest step | smallest I(c+1) - I(c) over the ramp, over the unit |
-| curve | largest distance of a ramp point from the line through I(0) and I(15), over the unit |
-| 1-code step error | step error of the ramp's run at code 15 |
-| 8-code step error | step error of the first run after the ramp that is entered by a step of eight codes |
+| smallest step | smallest I(c+1) - I(c), over the unit |
+| curve | largest distance of a curve point from the line through I(0) and I(15), over the unit |
+| 1-code step error | step error of the run from 14 to 15 |
+| 8-code step error | step error of the run from 15 to 7 |
+| history error | step error of the run held at code 15 |
 
-A dither run fails when a ramp code or its fired trigger at k = 4 is missing, when either step run holds fewer than two fired triggers at k = 4, or when no 8-code step follows the ramp.
+A dither run fails when a curve or unit run does not hold exactly one fired trigger at its own k and code, when a step run holds fewer than two fired triggers, or one at another k or code, or when a run's file is missing.
 
 ## Mismatch runs
 
@@ -82,7 +82,7 @@ Each script is called as `tclsh benches/post/BENCH.tcl [DIR]`, with DIR defaulti
 | func.tcl | edges.dat (trig, startf, stopf, startc, stopc), seq.trace | unit_fine_ps at 45 % and at 55 %, unit_coarse_ps at 45 % and at 55 %, inl_fine_lsi, inl_coarse_lsi, bad_pairs, shortest_fine_ps, shortest_coarse_ps |
 | sweep.tcl | edges.dat (trig, startf, stopf, startc, stopc), seq.trace | inl_fine_lsi, unit_fine_ps, shortest_fine_ps, inl_coarse_lsi, unit_coarse_ps, shortest_coarse_ps, bad_pairs |
 | mismatch.tcl | nodes_T_R.dat for T = fine, coarse and R = 0 to 7, short | each figure of the mismatch table as NAME_fine_ps, then NAME_coarse_ps, in the table's order |
-| dither.tcl | edges_T.dat for T = fine, coarse | span, min_step, curve, step1_error and step8_error (in LSI), each for fine and then coarse, bad_pairs, unit_fine_ps, unit_coarse_ps |
+| dither.tcl | curve_T_c.dat, unit_T_0.dat, unit_T_7.dat and step_T_s.dat for T = fine, coarse | span, min_step, curve, step1_error, step8_error and history_error (in LSI), each for fine and then coarse, bad_pairs, unit_fine_ps, unit_coarse_ps |
 | range.tcl | bias_to_coarse.dat, bias_to_fine.dat | settle_to_coarse_ns, settle_to_fine_ns |
 
 In func and sweep the suffix f marks the fine core and c the coarse core, both driven by the same selects and described by one trace. The func run holds a 45 % duty half and a 55 % duty half, and each trigger is assigned by its own high time, below 2.5 ns being 45 %. Each half is reduced on its own, and the worst is printed: the largest INL and the shortest interval. The bad_pairs figure is the sum over every run the script reads.
