@@ -19,27 +19,27 @@ Each line stage is a NOR (loop input and inject input) and an inverter, each sta
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (the array is not drawn yet), at typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 105 C), iref 10 uA. All come from one `bash .ci/run` of revision 9f128aa in a fresh clone with an empty HOME, which ran `signoff run` on signoff/tig.toml and signoff/tig_array.toml; the mismatch sigma over mean is the row's own figure, and the pooled sigmas are computed from the 30 samples' printed figures. No figure comes from an extracted layout or from the model, since neither exists yet.
+Every figure below is from the schematic with estimated wire loads (the array is not drawn yet), at typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 105 C), iref 10 uA. All come from one `bash .ci/run` of revision aced7c6 in a fresh clone with an empty HOME, which ran `signoff run` on signoff/tig.toml and signoff/tig_array.toml; the mismatch sigma over mean is the row's own figure, and the pooled sigmas are computed from the 30 samples' printed figures. No figure comes from an extracted layout or from the model, since neither exists yet.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| unit_fine (ps) | 7 to 13 | 9.22 | 10.96 | 7.56 | met |
-| unit_coarse (ps) | 28 to 52 | 40.9 | 47.0 | 33.8 | met |
+| unit_fine (ps) | 7 to 13 | 9.16 | 10.91 | 7.50 | met |
+| unit_coarse (ps) | 28 to 52 | 40.5 | 46.7 | 33.4 | met |
 | func_pairs | 0 | 0 | 0 | 0 | met |
-| func_inl_fine (LSI) | 0.25 | 0.080 | 0.086 | 0.101 | met |
-| func_inl_coarse (LSI) | 0.25 | 0.086 | 0.040 | 0.064 | met |
-| sweep_inl_fine (LSI, 2 samples) | 0.25 | 0.248, 0.231 | | | met |
-| sweep_inl_coarse (LSI, 2 samples) | 0.25 | 0.210, 0.117 | | | met |
+| func_inl_fine (LSI) | 0.25 | 0.170 | 0.071 | 0.192 | met |
+| func_inl_coarse (LSI) | 0.25 | 0.115 | 0.079 | 0.144 | met |
+| sweep_inl_fine (LSI, 2 samples) | 0.25 | 0.301, 0.288 | | | missed (doc/failures.md) |
+| sweep_inl_coarse (LSI, 2 samples) | 0.25 | 0.134, 0.154 | | | met |
 | sweep_pairs (2 samples) | 0 | 0, 0 | | | met |
 | stage_mismatch_fine (sigma/mean, 30 samples) | 0.15 | 0.136 | | | met |
 | stage_mismatch_coarse (sigma/mean, 30 samples) | 0.15 | 0.037 | | | met |
-| dither_span_fine (LSI) | 0.8 to 1.2 | 0.936 | 1.116 | 0.883 | met |
-| dither_span_coarse (LSI) | 0.8 to 1.2 | 0.903 | 1.034 | 0.828 | met |
-| dither_monotonic_fine (LSI) | at least 0 | 0.0077 | 0.0177 | 0.0236 | met |
-| dither_monotonic_coarse (LSI) | at least 0 | 0.0136 | 0.00008 | 0.00007 | met, with no margin at slow and fast |
+| dither_span_fine (LSI) | 0.8 to 1.2 | 0.975 | 1.162 | 0.950 | met |
+| dither_span_coarse (LSI) | 0.8 to 1.2 | 0.990 | 1.159 | 0.931 | met |
+| dither_monotonic_fine (LSI) | at least 0 | 0.060 | 0.069 | 0.057 | met |
+| dither_monotonic_coarse (LSI) | at least 0 | 0.060 | 0.070 | 0.056 | met |
 | range_settle_to_coarse (ns) | 200 | 123 | 110 | 149 | met |
 | range_settle_to_fine (ns) | 200 | 95 | 84 | 117 | met |
-| power_fine (mW) | 0.6 | 0.859 | | | missed, sequencer not included; out of reach with this tile (doc/power.md) |
+| power_fine (mW) | 0.6 | 0.860 | | | missed, sequencer not included; out of reach with this tile (doc/power.md) |
 | power_coarse (mW) | 0.6 | 0.846 | | | missed, as power_fine |
 | jitter_fine (ps, stretch) | 1 | 0.64 | 0.76 | 0.59 | met, estimate from .noise |
 | array_unit_fine (ps, tig_array alone) | 7 to 13 | 9.23 | 10.95 | 7.52 | met on the schematic; the row waits for the drawn array |
@@ -55,15 +55,16 @@ Figures printed beside the rows by the same run (typ unless stated):
 | fast and slow line stage sigma, pooled (ps) | 1.26, 1.43 | 1.26, 2.14 |
 | tap offset sigma, pooled (ps) | 1.01 | 1.83 |
 | tap parity, sigma over samples (ps) | 0.71 | 0.83 |
-| shortest interval parts, sigma (ps): line, tap, dither stages, output buffers | 1.46, 2.92, 3.53, 0.94 | 1.60, 3.04, 4.38, 0.94 |
-| shortest interval, func at typ, slow, fast (ps) | 41.4, 59.9, 31.0 | 68.0, 80.9, 53.6 |
-| shortest interval, sweep samples 1 and 2 (ps) | 35.1, 40.4 | 61.8, 63.3 |
-| dither curve, typ, slow, fast (LSI) | 0.051, 0.052, 0.032 | 0.043, 0.066, 0.052 |
-| first-trigger error after a 1-code step, typ, slow, fast (LSI) | -0.030, -0.039, -0.030 | -0.045, -0.049, -0.037 |
-| first-trigger error after an 8-code step, typ, slow, fast (LSI) | 0.103, 0.166, 0.088 | 0.103, 0.141, 0.098 |
+| shortest interval parts, sigma (ps): line, tap, dither stages, output buffers | 1.46, 2.92, 3.72, 0.94 | 1.60, 3.04, 4.84, 0.95 |
+| shortest interval, func at typ, slow, fast (ps) | 36.7, 53.7, 27.5 | 47.8, 58.2, 38.2 |
+| shortest interval, sweep samples 1 and 2 (ps) | 32.3, 36.1 | 44.6, 47.4 |
+| dither curve, typ, slow, fast (LSI) | 0.003, 0.012, 0.012 | 0.005, 0.005, 0.006 |
+| first-trigger error after a 1-code step and eight blanks, typ, slow, fast (LSI) | 0.000, -0.002, 0.026 | 0.006, -0.010, 0.020 |
+| first-trigger error after an 8-code step and eight blanks, typ, slow, fast (LSI) | 0.010, 0.007, 0.023 | 0.016, 0.019, 0.031 |
+| the same without a code step (history part), typ, slow, fast (LSI) | 0.001, 0.000, 0.027 | 0.007, -0.007, 0.022 |
 | line current ratio, slow over fast, typ, slow, fast | 0.766, 0.769, 0.764 | 0.445, 0.450, 0.441 |
 
-The mismatch samples differ from those of earlier runs, because the kit draws them in netlist order and tig_trigbuf gained devices. The sweep INL (fine) read 0.19 and 0.17 LSI with the earlier draws and reads 0.25 and 0.23 LSI with these, so the row has little margin; the mismatch bench without mismatch reads the same line stage spread as before the flush change, which points to the draw. The tile-to-tile figures hold a systematic part as well as mismatch, because the mismatch bench times each tile at a different distance from the injection: without mismatch the same bench reads 0.86 ps (fast) and 1.03 ps (slow, fine) of line stage spread (doc/mismatch.md). The line biases come from diode stacks of the starving devices' own type and length, so the line currents move by only -5 % and +2 % over the corners and every unit row is met. The dither rows are met at every corner since the flush engages with sharp edges, but the coarse curve's least step is only 0.0001 LSI at the slow and fast corners, and the first fired trigger after a code step has not settled (doc/failures.md).
+The sweep holds its code from reset and fires the whole rotation in the product's order, so its INL carries no dither settling. It reads 0.29 to 0.30 LSI in the fine range: without mismatch it reads 0.15 LSI, because the stage delay settles over the first stages after the injection and DDEM cannot average that, and mismatch adds the rest. The earlier 0.25 and 0.23 LSI were read while the dither was still settling from a code step (doc/failures.md). With the eight blanks the first fired trigger after a code step lies within 0.031 LSI of the triggers after it at every corner, and most of that is the load history of the line bias, which the run without a code step shows alone. The shortest interval's spread adds to about 5.0 ps (fine) and 6.0 ps (coarse) in quadrature at typ, so the shortest intervals in func sit 7 or more sigma above zero at typ and slow. The tile-to-tile figures hold a systematic part as well as mismatch, because the mismatch bench times each tile at a different distance from the injection (doc/mismatch.md). The line biases come from diode stacks of the starving devices' own type and length, so the line currents move by only -5 % and +2 % over the corners and every unit row is met.
 
 The rows not met, and every part not built yet, stand in `signoff/pending`, which CI prints.
 
@@ -108,28 +109,28 @@ make          # the whole circuit at typical with its sequencer, then its interv
 make test     # what CI runs: measurement tests, sequencer tests, synthesis check, signoff run
 ```
 
-`make test` ends with `signoff run` on every configuration in signoff/ (signoff/tig.toml for the whole TIG, signoff/tig_array.toml for the unit array) and prints `signoff/pending`. `make mismatch-breakdown` (outside CI) breaks the stage mismatch down by device group (doc/mismatch.md), and `make power-breakdown` (outside CI) gives the supply power of each block of the fine core at typ. The project needs these tools on the machine: `signoff` (the sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off), ngspice 45 with XSPICE d_cosim and the Icarus shim, Icarus Verilog, Yosys, Tcl 8.6 with tcltest, and the IHP SG13G2 kit under PDK_ROOT.
+`make test` ends with `signoff run` on every configuration in signoff/ (signoff/tig.toml for the whole TIG, signoff/tig_array.toml for the unit array) and prints `signoff/pending`. `make mismatch-breakdown` (outside CI) breaks the stage mismatch down by device group (doc/mismatch.md), `make power-breakdown` (outside CI) gives the supply power of each block of the fine core at typ, and `signoff sim signoff/tig.toml settle --corner slow` (outside CI) prints the share of a one-code step left after 1 to 10 blanks and the blank count that settles it to an eighth, from which the sequencer's count is set. The project needs these tools on the machine: `signoff` (the sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off), ngspice 45 with XSPICE d_cosim and the Icarus shim, Icarus Verilog, Yosys, Tcl 8.6 with tcltest, and the IHP SG13G2 kit under PDK_ROOT.
 
 ## Bench CPU time
 
-Wall time of one run of each bench in the run that made the results above, on 8 cores that were also running other simulations, so the figures are upper bounds (one ngspice thread a run):
+Wall time of one run of each bench in the run that made the results above, on 8 cores that were also running other simulations (one ngspice thread a run), with the stock ngspice 45 that CI runs:
 
 | Bench | Runs in CI | Time of one run |
 |---|---|---|
-| func (fine and coarse core in one run, 165 ns) | typ, slow, fast | about 22 min |
-| sweep (fine and coarse core, 188 ns at 250 MHz) | typ, 2 samples | about 28 min |
-| dither (two transients of 463 ns, fine and coarse) | typ, slow, fast | about 40 min |
-| mismatch (three transients a range) | typ, 30 samples | about 2.5 min |
-| range (two transients of 260 ns) | typ, slow, fast | about 2 min |
-| power (255 ns at a 50 ps step) | typ | about 10 min |
+| func (fine and coarse core in one run, 255 ns) | typ, slow, fast | about 22 min |
+| sweep (fine and coarse core, 201 ns at 250 MHz) | typ, 2 samples | about 20 min |
+| dither (a range: 16 curve runs of 5 ns, 2 unit runs of 6 ns, 3 step runs of 55 ns) | typ, slow, fast | 23 to 28 min |
+| mismatch (three transients a range) | typ, 30 samples | about 1.5 min |
+| range (two transients of 260 ns) | typ, slow, fast | about 1.5 min |
+| power (255 ns at a 50 ps step) | typ | about 8 min |
 | jitter (.dc, .noise, short transient) | typ, slow, fast | under 1 min |
+| array (tig_array alone, 10 ns) and the planted range-steering fault | typ, slow, fast | about 30 s each |
+| settle (DAC and dither stages, two 145 ns transients) | outside CI | about 4 min |
 | window (13 ns, coarse k = 8 at code 15, 45 % duty) | outside CI | about 1 min |
-| array (tig_array alone, 10 ns) | typ, slow, fast | about 30 s |
-| planted range-steering fault (array bench again, signoff/tig_array.toml) | typ, slow, fast | about 30 s |
 | power breakdown | outside CI | about 5 min |
 | floor | outside CI | about 1 min |
 
-The whole CI run took 65 minutes of wall time and 329 minutes of CPU time, above the 30-minute aim; this is listed in signoff/pending. In that run the dither bench started only when func had ended, 22 minutes in, and the two in series set the length of the run.
+The whole CI run took 44 minutes of wall time and 244 minutes of CPU time, above the 30-minute aim; this is listed in signoff/pending. The dither bench started only when the 30 mismatch samples had left a core free, 15 minutes in, and its step runs, two thirds of its time, set the length of the run.
 
 ## Documents
 

@@ -16,7 +16,7 @@ Every tap is selected in the loop runs. The taps meet in an OR tree, so selected
 
 ## Results
 
-The figures below come from the schematic at the typical corner, from the mismatch bench's 30 samples in one `bash .ci/run` of revision 9f128aa in a fresh clone. Sigmas are taken over the samples, except that the tile-to-tile, line stage and tap offset sigmas are spreads within each sample, pooled as the root mean square over the samples. The samples differ from those of earlier runs, because the kit draws them in netlist order and tig_trigbuf gained devices.
+The figures below come from the schematic at the typical corner, from the mismatch bench's 30 samples in one `bash .ci/run` of revision aced7c6 in a fresh clone. Sigmas are taken over the samples, except that the tile-to-tile, line stage and tap offset sigmas are spreads within each sample, pooled as the root mean square over the samples. The samples are those of the run of 9f128aa, since no device was added or removed; they differ from older runs because the kit draws them in netlist order and tig_trigbuf gained devices then.
 
 | Figure | Fine | Coarse |
 | --- | --- | --- |
@@ -30,10 +30,10 @@ The figures below come from the schematic at the typical corner, from the mismat
 | sigma of the tap parity | 0.71 ps | 0.83 ps |
 | shortest interval, sigma of the line part | 1.46 ps | 1.60 ps |
 | shortest interval, sigma of the tap part | 2.92 ps | 3.04 ps |
-| shortest interval, sigma of the dither stage part | 3.53 ps | 4.38 ps |
-| shortest interval, sigma of the output buffer part | 0.94 ps | 0.94 ps |
+| shortest interval, sigma of the dither stage part | 3.72 ps | 4.84 ps |
+| shortest interval, sigma of the output buffer part | 0.94 ps | 0.95 ps |
 
-Both locked rows are met. The sample mean, which the bias mirrors set, is well below the tile-to-tile part. The shortest interval's parts add to about 4.9 ps (fine) and 5.6 ps (coarse) in quadrature at typ, of which the dither stages give the most, against shortest intervals of 59.9 ps and 80.9 ps in func at the slow corner and 41.4 ps and 68.0 ps at typ.
+Both locked rows are met. The sample mean, which the bias mirrors set, is well below the tile-to-tile part. The shortest interval's parts add to about 5.0 ps (fine) and 6.0 ps (coarse) in quadrature at typ, of which the dither stages give the most, against shortest intervals of 53.7 ps and 58.2 ps in func at the slow corner and 36.7 ps and 47.8 ps at typ. The dither stage part grew from 3.5 and 4.4 ps when the stage's input device and its replicas were cut to a quarter of their area for faster settling after a code step.
 
 Without mismatch (`signoff sim signoff/tig.toml mismatch --samples 0`, typ, outside CI, on the same netlists) the bench reads a line stage spread of 0.86 ps (fast line), 1.03 ps (slow line, fine) and 1.64 ps (slow line, coarse), a tile-to-tile spread of the stage difference of 0.20 ps (fine) and 0.83 ps (coarse), and a tap spread of 0.28 ps (fine) and 1.35 ps (coarse). This is the bench's position error, the same in every sample. Taken out in quadrature, the random part of a line stage is about 0.92 ps (fast) and 0.99 ps (slow, fine), against the plan's 0.9 ps, and of the tap offset about 0.97 ps (fine) against 0.45 ps, so the tap offset stays open while the line stages are close to the plan.
 
