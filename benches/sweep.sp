@@ -28,8 +28,8 @@ vcoarse coarse 0 {vdd}
 * trigger n rises at 5 + 4n ns and the code is taken when its window closes;
 * reset and the code change each blank eight triggers, so triggers 8 to 39 fire
 * the whole rotation at code 0 and trigger 48 fires k = 8, d = 0 at code 15;
-* the loop's bias creeps while triggers fire after a rest, and with k innermost
-* that creep moves whole d groups, which the mean over d takes out
+* the loop's bias creeps while triggers fire after a rest; with k innermost each k's
+* four triggers are spread over the run, so the creep enters every k's mean over d alike
 vrst rstsrc 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
 rrst rstsrc rst 1k
 vrun run 0 {vdd}
