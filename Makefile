@@ -46,9 +46,13 @@ signoff: cosim
 # mismatch of one device group at a time, outside CI; BREAKDOWN_SAMPLES=30 for more
 BREAKDOWN_SAMPLES ?= 8
 
-.PHONY: mismatch-breakdown
+.PHONY: mismatch-breakdown sweep-breakdown
 mismatch-breakdown:
 	tclsh benches/breakdown.tcl --samples $(BREAKDOWN_SAMPLES)
+
+# the sweep INL by device group, on the sweep's own two samples, outside CI
+sweep-breakdown: cosim
+	tclsh benches/breakdown.tcl --bench sweep --samples 2 --jobs 4
 
 # supply power of each block of the fine core at typ, outside CI
 .PHONY: power-breakdown

@@ -162,6 +162,54 @@ proc breakdown::summary {samples} {
     return $result
 }
 
+# sweep runs: the INL after DDEM of each sample, in each range
+
+proc breakdown::sweep_summary {samples} {
+    if {[llength $samples] < 1} {
+        error "a summary needs one or more samples"
+    }
+    set result [dict create samples [llength $samples]]
+    foreach range {fine coarse} {
+        dict set result $range [lmap sample $samples {dict get $sample inl_${range}_lsi}]
+    }
+    return $result
+}
+
+proc breakdown::sweep_table {summaries} {
+    set lines {
+        "| Group | Samples | INL fine (LSI) | INL coarse (LSI) |"
+        "|---|---|---|---|"
+    }
+    dict for {group summary} $summaries {
+        set row "| $group | [dict get $summary samples] |"
+        foreach range {fine coarse} {
+            append row " [join [lmap value [dict get $summary $range] {format %.3f $value}] {, }] |"
+        }
+        lappend lines $row
+    }
+    join $lines \n
+}
+
+# figures a post script printed, as name = number lines; every name asked
+# for must be there
+proc breakdown::printed {path names} {
+    set figures [dict create]
+    foreach line [split [tig::read_text $path] \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![tig::is_number $value]} {
+                error "$path: $name is not a number: $value"
+            }
+            dict set figures $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "$path: no figure $name"
+        }
+    }
+    return $figures
+}
+
 proc breakdown::table {summaries} {
     set lines {
         "| Group | Samples | Tile, fine | Mean, fine | Tile 4, fine | Tap, fine | Tile, coarse | Mean, coarse | Tile 4, coarse | Tap, coarse |"
@@ -179,7 +227,7 @@ proc breakdown::table {summaries} {
     join $lines \n
 }
 
-# one group: the netlists copied with its mismatch alone, then the mismatch bench on them
+# one group: the netlists copied with its mismatch alone, then the bench on them
 
 proc breakdown::write_file {path text} {
     file mkdir [file dirname $path]
@@ -191,7 +239,7 @@ proc breakdown::write_file {path text} {
     }
 }
 
-proc breakdown::run_group {group folder samples jobs} {
+proc breakdown::run_group {group folder samples jobs {bench mismatch}} {
     variable root
     variable vdd
     file delete -force $folder
@@ -205,8 +253,14 @@ proc breakdown::run_group {group folder samples jobs} {
         }
         write_file [file join $folder circuits [file tail $path]] [disable $text $group $subckts]
     }
-    foreach path {signoff/tig.toml signoff/tig.limits.toml benches/mismatch.sp
-                  benches/post/mismatch.tcl benches/measure/tig_measure.tcl} {
+    set files [dict get {
+        mismatch {benches/mismatch.sp benches/post/mismatch.tcl}
+        sweep {benches/sweep.sp benches/post/sweep.tcl benches/lib/tig_seq_drive.spice build/seq/sweep.vvp}
+    } $bench]
+    foreach path [list signoff/tig.toml signoff/tig.limits.toml benches/measure/tig_measure.tcl {*}$files] {
+        if {![file exists [file join $root $path]]} {
+            error "$path is missing[expr {[string match build/* $path] ? {; make cosim builds it} : {}}]"
+        }
         file mkdir [file join $folder [file dirname $path]]
         file copy [file join $root $path] [file join $folder $path]
     }
@@ -217,31 +271,44 @@ proc breakdown::run_group {group folder samples jobs} {
     set here [pwd]
     cd $folder
     try {
-        catch {exec signoff sim signoff/tig.toml mismatch --corner typ --samples $samples -j $jobs >& $log}
+        catch {exec signoff sim signoff/tig.toml $bench --corner typ --samples $samples -j $jobs >& $log}
     } finally {
         cd $here
     }
     set runs [lsort -dictionary [glob -nocomplain -directory \
-        [file join $folder build signoff tig.sim.mismatch spec mismatch] typ_sample_*]]
+        [file join $folder build signoff tig.sim.$bench spec $bench] typ_sample_*]]
     if {[llength $runs] != $samples} {
         error "$group: expected $samples samples, found [llength $runs]; see $log"
     }
     lmap run $runs {
-        tig::tagged "$group, [file tail $run]" {tig::mismatch_folder $run $vdd}
+        tig::tagged "$group, [file tail $run]" {
+            if {$bench eq "mismatch"} {
+                tig::mismatch_folder $run $vdd
+            } else {
+                printed [file join $run post.log] {inl_fine_lsi inl_coarse_lsi}
+            }
+        }
     }
 }
 
 proc breakdown::main {arguments} {
     variable root
     variable groups
-    set usage "usage: tclsh benches/breakdown.tcl ?--samples N? ?--jobs N? ?GROUP ...?,\
+    set usage "usage: tclsh benches/breakdown.tcl ?--bench mismatch|sweep? ?--samples N? ?--jobs N? ?GROUP ...?,\
                GROUP one of [join [dict keys $groups] {, }]"
     set samples 8
     set jobs 2
+    set bench mismatch
     set chosen {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         switch -- $option {
+            --bench {
+                set arguments [lassign $arguments bench]
+                if {$bench ni {mismatch sweep}} {
+                    error $usage
+                }
+            }
             --samples - --jobs {
                 set arguments [lassign $arguments value]
                 set least [expr {$option eq "--samples" ? 2 : 1}]
@@ -267,11 +334,11 @@ proc breakdown::main {arguments} {
     foreach group $chosen {
         set count [expr {$group eq "none" ? 2 : $samples}]
         puts stderr "$group: $count samples"
-        set figures [run_group $group [file join $root build breakdown $group] $count $jobs]
-        dict set summaries $group [summary $figures]
+        set figures [run_group $group [file join $root build breakdown $bench $group] $count $jobs $bench]
+        dict set summaries $group [expr {$bench eq "mismatch" ? [summary $figures] : [sweep_summary $figures]}]
     }
-    set table [table $summaries]
-    write_file [file join $root build breakdown table.md] $table\n
+    set table [expr {$bench eq "mismatch" ? [table $summaries] : [sweep_table $summaries]}]
+    write_file [file join $root build breakdown $bench table.md] $table\n
     puts $table
 }
 

@@ -64,7 +64,7 @@ Figures printed beside the rows by the same run (typ unless stated):
 | the same without a code step (history part), typ, slow, fast (LSI) | 0.001, 0.000, 0.027 | 0.007, -0.007, 0.022 |
 | line current ratio, slow over fast, typ, slow, fast | 0.766, 0.769, 0.764 | 0.445, 0.450, 0.441 |
 
-The sweep holds its code from reset and fires the whole rotation in the product's order, so its INL carries no dither settling. It reads 0.29 to 0.30 LSI in the fine range: without mismatch it reads 0.15 LSI, because the stage delay settles over the first stages after the injection and DDEM cannot average that, and mismatch adds the rest. The earlier 0.25 and 0.23 LSI were read while the dither was still settling from a code step (doc/failures.md). With the eight blanks the first fired trigger after a code step lies within 0.031 LSI of the triggers after it at every corner, and most of that is the load history of the line bias, which the run without a code step shows alone. The shortest interval's spread adds to about 5.0 ps (fine) and 6.0 ps (coarse) in quadrature at typ, so the shortest intervals in func sit 7 or more sigma above zero at typ and slow. The tile-to-tile figures hold a systematic part as well as mismatch, because the mismatch bench times each tile at a different distance from the injection (doc/mismatch.md). The line biases come from diode stacks of the starving devices' own type and length, so the line currents move by only -5 % and +2 % over the corners and every unit row is met.
+The sweep holds its code from reset and fires the whole rotation in the product's order, so its INL carries no dither settling. It reads 0.29 to 0.30 LSI in the fine range: without mismatch it reads 0.15 LSI, because the stage delay settles over the first stages after the injection and DDEM cannot average that, and the tap paths' mismatch adds nearly all the rest (doc/mismatch.md). The earlier 0.25 and 0.23 LSI were read while the dither was still settling from a code step (doc/failures.md). With the eight blanks the first fired trigger after a code step lies within 0.031 LSI of the triggers after it at every corner, and most of that is the load history of the line bias, which the run without a code step shows alone. The shortest interval's spread adds to about 5.0 ps (fine) and 6.0 ps (coarse) in quadrature at typ, so the shortest intervals in func sit 7 or more sigma above zero at typ and slow. The tile-to-tile figures hold a systematic part as well as mismatch, because the mismatch bench times each tile at a different distance from the injection (doc/mismatch.md). The line biases come from diode stacks of the starving devices' own type and length, so the line currents move by only -5 % and +2 % over the corners and every unit row is met.
 
 The rows not met, and every part not built yet, stand in `signoff/pending`, which CI prints.
 
@@ -109,7 +109,7 @@ make          # the whole circuit at typical with its sequencer, then its interv
 make test     # what CI runs: measurement tests, sequencer tests, synthesis check, signoff run
 ```
 
-`make test` ends with `signoff run` on every configuration in signoff/ (signoff/tig.toml for the whole TIG, signoff/tig_array.toml for the unit array) and prints `signoff/pending`. `make mismatch-breakdown` (outside CI) breaks the stage mismatch down by device group (doc/mismatch.md), `make power-breakdown` (outside CI) gives the supply power of each block of the fine core at typ, and `signoff sim signoff/tig.toml settle --corner slow` (outside CI) prints the share of a one-code step left after 1 to 10 blanks and the blank count that settles it to an eighth, from which the sequencer's count is set. The project needs these tools on the machine: `signoff` (the sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off), ngspice 45 with XSPICE d_cosim and the Icarus shim, Icarus Verilog, Yosys, Tcl 8.6 with tcltest, and the IHP SG13G2 kit under PDK_ROOT.
+`make test` ends with `signoff run` on every configuration in signoff/ (signoff/tig.toml for the whole TIG, signoff/tig_array.toml for the unit array) and prints `signoff/pending`. `make mismatch-breakdown` and `make sweep-breakdown` (outside CI) break the stage mismatch and the sweep INL down by device group (doc/mismatch.md), `make power-breakdown` (outside CI) gives the supply power of each block of the fine core at typ, and `signoff sim signoff/tig.toml settle --corner slow` (outside CI) prints the share of a one-code step left after 1 to 10 blanks and the blank count that settles it to an eighth, from which the sequencer's count is set. The project needs these tools on the machine: `signoff` (the sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off), ngspice 45 with XSPICE d_cosim and the Icarus shim, Icarus Verilog, Yosys, Tcl 8.6 with tcltest, and the IHP SG13G2 kit under PDK_ROOT.
 
 ## Bench CPU time
 

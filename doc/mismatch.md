@@ -39,7 +39,7 @@ Without mismatch (`signoff sim signoff/tig.toml mismatch --samples 0`, typ, outs
 
 ## Breakdown by device group
 
-`make mismatch-breakdown` runs the testbench on copies of the netlists under build/breakdown/GROUP, in which mm_ok=0 is set on every kit device outside one group. Each copy holds the configuration and the locked limits beside the netlists, and circuits/ is left unchanged. The default is 8 samples, and `BREAKDOWN_SAMPLES=N` sets another count. The none group always runs 2 samples, because all of its samples are equal. The table is also written to build/breakdown/table.md.
+`make mismatch-breakdown` runs the testbench on copies of the netlists under build/breakdown/mismatch/GROUP, in which mm_ok=0 is set on every kit device outside one group. Each copy holds the configuration and the locked limits beside the netlists, and circuits/ is left unchanged. The default is 8 samples, and `BREAKDOWN_SAMPLES=N` sets another count. The none group always runs 2 samples, because all of its samples are equal. The table is also written to build/breakdown/mismatch/table.md.
 
 | Group | Devices that keep their mismatch |
 | --- | --- |
@@ -64,3 +64,19 @@ The results below come from the schematic at the typical corner, made with `make
 | none | 2 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 
 The bias mirror dominates the locked figure, because it moves every stage of a sample alike. The line switches dominate the tile-to-tile part with about 1.0 ps, the starving devices add about 0.4 ps in the fine range and 0.6 ps in the coarse range, and the tap and load devices stay at 0.1 ps or below. The tap offset comes almost entirely from the tap group. Note that each group draws its own mismatch, so 8 samples give each sigma to about 25 % and the groups do not add up exactly. The all group's sample-mean sigma of 3.60 ps, for example, comes from the first 8 of the 30 samples above, whose sigma is 2.28 ps.
+
+## Sweep INL by device group
+
+`make sweep-breakdown` runs the sweep bench in the same way, on copies of the netlists under build/breakdown/sweep/GROUP with the mismatch of one group kept, on the sweep's own two samples, and prints the INL after DDEM of each sample (`tclsh benches/breakdown.tcl --bench sweep --samples 2 GROUP` runs one group). The table below comes from the schematic at typ on revision 76872ae, outside CI; the all row equals the CI run of aced7c6.
+
+| Group | Samples | INL fine (LSI) | INL coarse (LSI) |
+|---|---|---|---|
+| none | 2 | 0.147, 0.147 | 0.117, 0.117 |
+| switches | 2 | 0.171, 0.164 | 0.115, 0.117 |
+| starving | 2 | 0.144, 0.159 | 0.121, 0.117 |
+| taps | 2 | 0.287, 0.201 | 0.132, 0.136 |
+| loads | 2 | 0.148, 0.150 | 0.117, 0.117 |
+| bias | 2 | 0.147, 0.150 | 0.116, 0.118 |
+| all | 2 | 0.301, 0.288 | 0.134, 0.154 |
+
+Without mismatch the fine INL is already 0.147 LSI, from the stage delay settling over the first stages after the injection, which is the same at every tap position and so passes through DDEM. Of the mismatch, the tap paths give nearly all: with their mismatch alone the fine INL reads 0.287 and 0.201. DDEM moves the injection by two tiles, so each interval length is tapped on tiles of one parity only, and the mean tap offset of the even tiles against the odd ones stays in the intervals of even k. The line devices and the bias add little. A fix must lower the tap offset toward the plan's 0.45 ps and the position error of the first stages; the coarse range keeps its margin because the same picoseconds are a quarter as many units there.
