@@ -130,7 +130,7 @@ Wall time of one run of each bench in the run that made the results above, on 8 
 | power breakdown | outside CI | about 5 min |
 | floor | outside CI | about 1 min |
 
-The whole CI run took 44 minutes of wall time and 244 minutes of CPU time, above the 30-minute aim; this is listed in signoff/pending. The dither bench started only when the 30 mismatch samples had left a core free, 15 minutes in, and its step runs, two thirds of its time, set the length of the run.
+The whole CI run took 44 minutes of wall time and 244 minutes of CPU time, above the 30-minute aim; this is listed in signoff/pending. A later run of 34e73b5 on the same netlists gave the same figures in 52 minutes, with every simulation slower by about a quarter. The dither bench started only when the 30 mismatch samples had left a core free, 15 minutes in, and its step runs, two thirds of its time, set the length of the run.
 
 ## Documents
 

@@ -73,6 +73,17 @@ Each node gives its first crossing after the first rising crossing of `trig`, fa
 
 The four short figures add up to STOP minus START of the short run. diff_tile_sigma is a spread within one sample; over several samples it is pooled as the root mean square of the samples' values. The sigma of diff_mean over the samples is the part that moves every stage of a sample alike, such as the bias mirror's ratio error. The device-group breakdown (`make mismatch-breakdown`) reduces each of its samples in the same way and pools them as above.
 
+## Settle runs
+
+The settle deck pulses both dither stages every 5 ns and steps the code from 14 to 15 at 44.4 ns, 0.6 ns ahead of an input edge. Each rising edge of `in` gives the STOP stage delay (to `dlb`) minus the START one (to `dla`). The value before the step is the last one ahead of 44.4 ns, the final value the last of the run, and the edge after n blanks the nth one after the first edge past the step.
+
+| Figure | Definition |
+| --- | --- |
+| left after n blanks | (difference after n blanks - final) / (final - before) |
+| blanks | fewest n from which every later share up to 10 stays within 1/8 |
+
+A settle run fails when an input edge has no output edge of either stage before the next input edge, when the step moves the difference by less than 1 fs, or when 10 blanks still leave more than 1/8 of the step.
+
 ## Scripts
 
 Each script is called as `tclsh benches/post/BENCH.tcl [DIR]`, with DIR defaulting to `$SIGNOFF_DIR` and vdd taken from `$SIGNOFF_VDD`. It prints one `name = value` line per figure in the order below, or prints nothing, writes the reason to stderr and exits with status 1.
@@ -84,6 +95,7 @@ Each script is called as `tclsh benches/post/BENCH.tcl [DIR]`, with DIR defaulti
 | mismatch.tcl | nodes_T_R.dat for T = fine, coarse and R = 0 to 7, short | each figure of the mismatch table as NAME_fine_ps, then NAME_coarse_ps, in the table's order |
 | dither.tcl | curve_T_c.dat, unit_T_0.dat, unit_T_7.dat and step_T_s.dat for T = fine, coarse | span, min_step, curve, step1_error, step8_error and history_error (in LSI), each for fine and then coarse, bad_pairs, unit_fine_ps, unit_coarse_ps |
 | range.tcl | bias_to_coarse.dat, bias_to_fine.dat | settle_to_coarse_ns, settle_to_fine_ns |
+| settle.tcl | settle_T.dat (in, dla, dlb) for T = fine, coarse | left_T_after_N for N = 1 to 10 and blanks_T, for fine and then coarse |
 
 In func and sweep the suffix f marks the fine core and c the coarse core, both driven by the same selects and described by one trace. The func run holds a 45 % duty half and a 55 % duty half, and each trigger is assigned by its own high time, below 2.5 ns being 45 %. Each half is reduced on its own, and the worst is printed: the largest INL and the shortest interval. The bad_pairs figure is the sum over every run the script reads.
 
