@@ -138,7 +138,7 @@ With the code held, the first fired trigger after n blank triggers read 0.05, 0.
 
 ## Sweep INL carried by an unsettled dither
 
-The sweep stepped the code from 0 to 8 two blanks before its rotation, and with the slow local chains its first fired triggers at code 8 still carried that step's settling. With the code held from reset instead, on the same netlists and mismatch draws, the fine INL after DDEM reads 0.32 and 0.34 LSI against 0.25 and 0.23 (typ, 2 samples, outside CI), so the earlier figures were met only through that lag. Without mismatch the sweep reads 0.15 LSI (fine) and 0.12 LSI (coarse): every interval from k = 2 to 7 lies above the line through k = 1 and k = 8, because the stage delay settles over the first stages after the injection, and DDEM cannot average that since it is the same at every tap position. Mismatch adds about 0.15 LSI, with a pattern that favours even k, whose taps are on odd tiles, and a breakdown by device group puts nearly all of it in the tap paths (doc/mismatch.md). The sweep now starts its rotation from reset at a settled code in the product's order (k innermost), and sweep_inl_fine is listed as not met.
+The sweep stepped the code from 0 to 8 two blanks before its rotation, and with the slow local chains its first fired triggers at code 8 still carried that step's settling. With the code held from reset instead, on the same netlists and mismatch draws, the fine INL after DDEM of the 32-trigger rotation reads 0.34 and 0.32 LSI against 0.21 and 0.20 with the code step, both reduced the same way (typ, 2 samples, outside CI; the bench's own script read 0.25 and 0.23 with the step), so the earlier figures were met only through that lag. Without mismatch the sweep reads 0.15 LSI (fine) and 0.12 LSI (coarse): every interval from k = 2 to 7 lies above the line through k = 1 and k = 8, because the stage delay settles over the first stages after the injection, and DDEM cannot average that since it is the same at every tap position. Mismatch adds about 0.15 LSI, with a pattern that favours even k, whose taps are on odd tiles, and a breakdown by device group puts nearly all of it in the tap paths (doc/mismatch.md). The sweep now starts its rotation from reset at a settled code in the product's order (k innermost), and sweep_inl_fine is listed as not met.
 
 ## Larger time steps to shorten the benches
 
