@@ -702,17 +702,20 @@ proc tig::length_run {records {ddem 0}} {
 
 # dither runs
 
+proc tig::expect_label {record what k code} {
+    if {[dict get $record k] != $k || [dict get $record code] != $code} {
+        error "$what: fired trigger at k = [dict get $record k], code = [dict get $record code], expected k = $k, code = $code"
+    }
+}
+
 # the one fired trigger of a run, at the k and code that the run was made for
 proc tig::single_fired {records what k code} {
     set members [fired $records]
     if {[llength $members] != 1} {
         error "$what: expected one fired trigger, found [llength $members]"
     }
-    set record [lindex $members 0]
-    if {[dict get $record k] != $k || [dict get $record code] != $code} {
-        error "$what: fired trigger at k = [dict get $record k], code = [dict get $record code], expected k = $k, code = $code"
-    }
-    interval_of $record
+    expect_label [lindex $members 0] $what $k $code
+    interval_of [lindex $members 0]
 }
 
 # first fired trigger of a step run against its last one, in units; every
@@ -723,9 +726,7 @@ proc tig::step_error {records unit what code} {
         error "$what: expected a first and a later fired trigger, found [llength $members]"
     }
     foreach record $members {
-        if {[dict get $record k] != 4 || [dict get $record code] != $code} {
-            error "$what: fired trigger at k = [dict get $record k], code = [dict get $record code], expected k = 4, code = $code"
-        }
+        expect_label $record $what 4 $code
     }
     expr {([interval_of [lindex $members 0]] - [interval_of [lindex $members end]]) / $unit}
 }

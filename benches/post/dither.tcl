@@ -1,25 +1,28 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] measure tig_measure.tcl]
 
-# each range has sixteen curve runs, two unit runs and three step runs; the
-# labels of each trigger are the select pins as they stand at its rising edge
+# the labels of each trigger are the select pins as they stand at its rising edge
+proc run_records {folder file vdd} {
+    set waves [tig::read_waves [file join $folder $file] \
+        {trig start stop fire code0 code1 code2 code3 ta0 ta3 ta7}]
+    tig::tagged $file {tig::dither_records $waves $vdd}
+}
+
+# each range has sixteen curve runs, two unit runs and three step runs
 proc bench_figures {arguments} {
     lassign [tig::post_setup $arguments] folder vdd
-    set names {trig start stop fire code0 code1 code2 code3 ta0 ta3 ta7}
     set bad 0
     foreach range {fine coarse} {
         set run($range) [tig::tagged $range {
-            set read [list apply {{folder names vdd file} {
-                set waves [tig::read_waves [file join $folder $file] $names]
-                tig::tagged $file {tig::dither_records $waves $vdd}
-            }} $folder $names $vdd]
             set curves {}
             for {set code 0} {$code < 16} {incr code} {
-                lappend curves [{*}$read curve_${range}_$code.dat]
+                lappend curves [run_records $folder curve_${range}_$code.dat $vdd]
             }
-            tig::dither_figures [dict create curve $curves \
-                unit1 [{*}$read unit_${range}_0.dat] unit8 [{*}$read unit_${range}_7.dat] \
-                one [{*}$read step_${range}_1.dat] eight [{*}$read step_${range}_8.dat] \
-                none [{*}$read step_${range}_0.dat]]
+            set runs [dict create curve $curves]
+            foreach {key file} [list unit1 unit_${range}_0 unit8 unit_${range}_7 \
+                                    one step_${range}_1 eight step_${range}_8 none step_${range}_0] {
+                dict set runs $key [run_records $folder $file.dat $vdd]
+            }
+            tig::dither_figures $runs
         }]
         incr bad [dict get $run($range) bad]
     }
