@@ -216,7 +216,7 @@ After the first circuits, the plan's tile was revised to a short stage, and a re
      - After a range change the slow line takes 210 to 367 ns to settle within 1 %, and the fast line, whose range does not change, jumps by 5 to 7 %: the range units switched off at their drains kick the shared reference node, and the sixteen-device stacks put about 125 µm² of gate on each bias line.
      - serious
      - The range units are steered into a dump diode and never switched off, and the footer side has its own PMOS units from the reference, in parallel with the header side, so each bias line settles through one diode. The stacks stay at sixteen devices for their matching.
-     - ``benches/range.sp``, figures ``range.settle_to_*_ns`` at every corner: 93 to 149 ns.
+     - ``benches/range.sp``, figures ``range.settle_to_*_ns`` at every corner: 93 to 149 ns, read on the footer currents alone. The slow line's header current settles later and is not read (doc/failures.md).
    * - V2
      - The copy chain of the dither stage gains differently at the two string ends, because its 1:4 NMOS mirror and the replica sinks run at other drain voltages than the line's sinks; the coarse span reads 0.77 at the fast corner.
      - serious

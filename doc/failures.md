@@ -173,3 +173,11 @@ With the stop switches in the line's X2 and not in the dither stage, the coarse 
 ## Code-step runs left out of CI
 
 The dither testbench's three step runs a range were moved into a testbench of their own, dither_step, so that they run beside the curve runs and neither sets CI's length. signoff run starts only the testbenches that a row uses, and no row uses the step figures, so the CI run of 279ca6c ran the curve runs and not the step runs ("not run, as no row uses them"). `make test` now runs dither_step at every corner with `signoff sim` after the sign-off runs, so the step figures are made in CI again; the model's command bench is to take these runs in at every corner and sample.
+
+## Fine dither span at fast, cold and high supply
+
+The dither testbench at ff, 1.32 V and -20 C (`signoff sim signoff/tig.toml dither --corner fast --at temp=-20`, schematic, outside CI) reads a fine span of 0.795 against the 0.8 minimum, and 0.821 in the coarse range. At the fast corner (105 C) the same testbench reads 0.848 and 0.861 (CI run of 279ca6c). On fast transistors the unit rises at cold, to 9.99 ps in that run against 7.79 ps in func at the fast corner, while the dither stage's delay range rises less, so the span falls. CI runs typ, slow and fast alone, so no CI run showed it. It is not fixed. The crossing is listed under corner_crossings in signoff/pending, and the README gives the fine span as met at typ, slow and fast only.
+
+## Range settling read on the footer side alone
+
+The range testbench reads its settling times from the footer copies of the two lines, and its header copies enter only the line current ratio. Each line's current is set on both sides, and the X2 header sets the rising edge of X2, half of every stage. A copy of the range deck that writes the header copies in place of the footer copies, read with the same rule (outside CI, schematic), settles 165 ns (typ) and 175 ns (fast) after the step to coarse and 132 and 142 ns after the step to fine, against 123, 148, 94 and 116 ns on the footer side. With the record lengthened from 260 to 600 ns, so that the final value has itself settled, the header side reads 177 and 193 ns to coarse and 135 and 146 ns to fine. The row is met, but the margin at the fast corner is about 7 ns rather than the 52 ns that the footer figure suggests. The testbench is not changed, and the README and doc/power.md state that its figures are of the footer currents.

@@ -39,5 +39,5 @@ The row is not met and stays in signoff/pending. What is left, by block:
 
 - The array's flush charge and the inject copies. The copies drive a bus that runs along all eight tiles with a transmission gate in each; a copy placed at each tile's inject input, biased locally, would switch only one tile's node.
 - The flush nets fl and flb, which take about 0.1 mW of the trigger buffer because they switch the flush gates of all 16 stages every trigger. Flush nets that switch only in the tiles the edge reached need a change of the tile and of the trigger buffer.
-- The line diodes of tig_bias, 43.5 µA at typ, which alone take 0.052 mW. Halving them doubles the range settling time, which is 148 ns of the 200 ns allowed at the fast corner.
+- The line diodes of tig_bias, 43.5 µA at typ, which alone take 0.052 mW. Halving them doubles the range settling time. The range bench reads 148 ns of the 200 ns allowed at the fast corner, but that is the footer side's figure. The slow line's header current settles later, so the margin to 200 ns is smaller than that figure suggests.
 - The dither stages' switching, about 0.09 mW, which follows from their being full copies of a line stage.
