@@ -38,7 +38,7 @@ Every figure below is from the schematic with estimated wire loads (the array is
 | dither_monotonic_fine (LSI) | at least 0 | 0.057 | 0.068 | 0.052 | met |
 | dither_monotonic_coarse (LSI) | at least 0 | 0.057 | 0.070 | 0.052 | met |
 | range_settle_to_coarse (ns) | 200 | 123 | 109 | 148 | met on the footer currents; the slow line's header current settles later and is not read |
-| range_settle_to_fine (ns) | 200 | 94 | 83 | 116 | met on the footer currents, as range_settle_to_coarse |
+| range_settle_to_fine (ns) | 200 | 94 | 83 | 116 | met on the footer currents; the slow line's header current settles later and is not read |
 | power_fine (mW) | 0.6 | 0.749 | | | missed, sequencer not included (doc/power.md) |
 | power_coarse (mW) | 0.6 | 0.740 | | | missed, as power_fine |
 | jitter_fine (ps, stretch) | 1 | 0.67 | 0.85 | 0.59 | met, estimate from .noise |
